@@ -1,0 +1,52 @@
+dubalmix noise: LNA noise figure at 5.5 GHz, code 1, high gain, loaded by the mixer
+.include "$ROOT/spice/coil.spice"
+.include "$ROOT/spice/lna.spice"
+.include "$ROOT/spice/mixer.spice"
+.include "$ROOT/spice/channel.spice"
+
+xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 lna_low ref_low clk cmp tank_p tank_n iref vdd 0 channel
+
+vsupply vdd 0 {vdd}
+iiref vdd iref 50u
+
+* 100 ohm differential source at 290 K, pad estimate 80 fF a side
+vsource src_p src_n dc 0 ac 1
+rsource_p src_p rf_p 50 temp=16.85
+rsource_n src_n rf_n 50 temp=16.85
+cpad_p rf_p 0 80f
+cpad_n rf_n 0 80f
+
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+rif if_p if_n 10k
+vclk clk 0 0
+vband0 band0 0 {vdd}
+vband1 band1 0 0
+vlow lna_low 0 0
+vref ref_low 0 0
+
+.control
+set num_threads=1
+
+* operating point, to compare with the gain bench
+op
+let tank_dc = v(tank_p)
+let quad_ma = @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] * 1000
+let cg_ma = @n.xdut.xlna.xcore.xcg_p.nsg13_lv_nmos[ids] * 1000
+let cg_gm_total_ms = (@n.xdut.xlna.xcore.xcg_p.nsg13_lv_nmos[gm] + @n.xdut.xlna.xcore.xcg_p.nsg13_lv_nmos[gmb]) * 1000
+echo tank_dc_v = $&tank_dc
+echo quad_current_ma = $&quad_ma
+echo cg_current_ma = $&cg_ma
+echo cg_gm_plus_gmb_ms = $&cg_gm_total_ms
+
+noise v(tank_p, tank_n) vsource lin 3 5.45e9 5.55e9
+setplot noise1
+* input-referred noise against the 100 ohm source's own 4kTR at 290 K
+let source_density = 4 * 1.380649e-23 * 290 * 100
+let factor = inoise_spectrum[1]^2 / source_density
+let nf = 10 * log10(factor)
+echo nf_db = $&nf
+.endc
+.end

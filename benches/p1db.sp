@@ -1,0 +1,94 @@
+dubalmix p1db: input 1 dB compression in both gain states, 5.54 GHz against a 5.50 GHz LO
+.include "$ROOT/spice/coil.spice"
+.include "$ROOT/spice/lna.spice"
+.include "$ROOT/spice/mixer.spice"
+.include "$ROOT/spice/channel.spice"
+
+.param amplitude=1m low_level=0
+xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 lna_low ref_low clk cmp tank_p tank_n iref vdd 0 channel
+
+vsupply vdd 0 {vdd}
+iiref vdd iref 50u
+
+* antenna, 100 ohm differential; the source EMF a side equals the matched differential amplitude
+vrf_p src_p 0 dc 0 sin(0 {amplitude} 5.54e9)
+vrf_n src_n 0 dc 0 sin(0 {-amplitude} 5.54e9)
+rrf_p src_p rf_p 50
+rrf_n src_n rf_n 50
+cpad_p rf_p 0 80f
+cpad_n rf_n 0 80f
+
+vlo_p lsrc_p 0 dc 0 sin(0 0.2 5.5e9)
+vlo_n lsrc_n 0 dc 0 sin(0 -0.2 5.5e9)
+rlo_p lsrc_p lo_p 50
+rlo_n lsrc_n lo_n 50
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+rif if_p if_n 10k
+vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+rclk csrc clk 50
+
+* forced states, held static as the controller holds them
+vband0 band0 0 {vdd}
+vband1 band1 0 0
+vlow lna_low 0 {low_level}
+vref ref_low 0 {low_level}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let source_vdsat = abs(@n.xdut.xbuffer.xsrc_p.nsg13_lv_pmos[vdss])
+echo follower_source_vdsat_v = $&source_vdsat
+let level = v(vdd)
+set high = $&level
+echo "f_if_hz = 40e6" > p1db_settings.txt
+echo "t_settle = 25e-9" >> p1db_settings.txt
+echo "state index p_in_dbm" > p1db.txt
+
+* Runs are named by the input power in dBm, less its sign. The save follows each reset,
+* which otherwise leaves device currents at zero.
+alterparam low_level = 0
+foreach power 40 30 28 26 24 22 20 18
+  let emf = sqrt(0.2) * 10^(-$power / 20)
+  alterparam amplitude = $&emf
+  reset
+  save v(if_p) v(if_n) @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xmixer.xgm.xgm_n.nsg13_lv_nmos[ids]
+  tran 2p 50n 0 4p
+  wrdata p1db_hg_{$power}.dat v(if_p) v(if_n)
+  echo "hg $power -$power" >> p1db.txt
+
+  * at the limit's drive: quad current, and the follower current source's headroom at the output peak
+  if $power = 24
+    let source_mv = sqrt(0.2) * 10^(-$power / 20) * 1000
+    echo source_amplitude_hg_24dbm_mv = $&source_mv
+    meas tran quad_min_hg_24dbm_a min @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=25n to=50n
+    meas tran if_peak_hg_24dbm_v max v(if_p) from=25n to=50n
+    let source_vds = $high - if_peak_hg_24dbm_v
+    echo follower_source_vds_hg_24dbm_v = $&source_vds
+  end
+end
+
+alterparam low_level = $high
+foreach power 30 20 18 16 14 12 10 8
+  let emf = sqrt(0.2) * 10^(-$power / 20)
+  alterparam amplitude = $&emf
+  reset
+  save v(if_p) v(if_n) @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xmixer.xgm.xgm_n.nsg13_lv_nmos[ids]
+  tran 2p 50n 0 4p
+  wrdata p1db_lg_{$power}.dat v(if_p) v(if_n)
+  echo "lg $power -$power" >> p1db.txt
+
+  if $power = 14
+    let source_mv = sqrt(0.2) * 10^(-$power / 20) * 1000
+    echo source_amplitude_lg_14dbm_mv = $&source_mv
+    meas tran quad_min_lg_14dbm_a min @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=25n to=50n
+    meas tran if_peak_lg_14dbm_v max v(if_p) from=25n to=50n
+    let source_vds = $high - if_peak_lg_14dbm_v
+    echo follower_source_vds_lg_14dbm_v = $&source_vds
+  end
+end
+
+.endc
+.end

@@ -1,0 +1,55 @@
+dubalmix stress: terminal voltages of every lv device, -15 dBm at 5.54 GHz, forced high gain
+.include "$ROOT/spice/coil.spice"
+.include "$ROOT/spice/lna.spice"
+.include "$ROOT/spice/mixer.spice"
+.include "$ROOT/spice/channel.spice"
+.include "$ROOT/spice/agc_ctrl_cosim.spice"
+.include "$ROOT/spice/dubalmix.spice"
+
+xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
+
+* supply and reference
+vsupply vdd 0 {vdd}
+iiref vdd iref 50u
+
+* antenna: 100 ohm differential, -15 dBm available (79.53 mV EMF a side), pad estimate 80 fF a side
+vrf_p src_p 0 dc 0 sin(0 79.53m 5.54e9)
+vrf_n src_n 0 dc 0 sin(0 -79.53m 5.54e9)
+rrf_p src_p rf_p 50
+rrf_n src_n rf_n 50
+cpad_p rf_p 0 80f
+cpad_n rf_n 0 80f
+
+* LO: 0.2 V peak a side from 50 ohm
+vlo_p lsrc_p 0 dc 0 sin(0 0.2 5.5e9)
+vlo_n lsrc_n 0 dc 0 sin(0 -0.2 5.5e9)
+rlo_p lsrc_p lo_p 50
+rlo_n lsrc_n lo_n 50
+
+* baseband load
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+rif if_p if_n 10k
+
+* clock, reset, band code 1, mode 01
+vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+rclk csrc clk 50
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
+vband0 band0 0 {vdd}
+vband1 band1 0 0
+vmode0 mode0 0 {vdd}
+vmode1 mode1 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* every node voltage under its flattened name (xdut.xchannel.xbias.pgate)
+* allv leaves out the branch currents and the second copy of time that all would write.
+save all
+tran 2p 30n 0 4p
+wrdata stress.dat allv
+echo "t_start = 10e-9" > stress.txt
+.endc
+.end

@@ -1,0 +1,62 @@
+dubalmix two_tone: third-order intercept in forced low gain, 5.540 and 5.545 GHz at -20 dBm each
+.include "$ROOT/spice/coil.spice"
+.include "$ROOT/spice/lna.spice"
+.include "$ROOT/spice/mixer.spice"
+.include "$ROOT/spice/channel.spice"
+.include "$ROOT/spice/agc_ctrl_cosim.spice"
+.include "$ROOT/spice/dubalmix.spice"
+
+xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
+
+vsupply vdd 0 {vdd}
+iiref vdd iref 50u
+
+* two tones of -20 dBm each, summed a side
+vtone1_p src_p mid_p dc 0 sin(0 44.72m 5.540e9)
+vtone2_p mid_p 0 dc 0 sin(0 44.72m 5.545e9)
+vtone1_n src_n mid_n dc 0 sin(0 -44.72m 5.540e9)
+vtone2_n mid_n 0 dc 0 sin(0 -44.72m 5.545e9)
+rrf_p src_p rf_p 50
+rrf_n src_n rf_n 50
+cpad_p rf_p 0 80f
+cpad_n rf_n 0 80f
+
+vlo_p lsrc_p 0 dc 0 sin(0 0.2 5.5e9)
+vlo_n lsrc_n 0 dc 0 sin(0 -0.2 5.5e9)
+rlo_p lsrc_p lo_p 50
+rlo_n lsrc_n lo_n 50
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+rif if_p if_n 10k
+
+vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+rclk csrc clk 50
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
+vband0 band0 0 {vdd}
+vband1 band1 0 0
+vmode0 mode0 0 0
+vmode1 mode1 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(if_p) v(if_n) v(gain_state) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids]
+tran 2p 250n 0 4p
+
+* bias before the signal settles, to compare across benches
+meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n
+meas tran quad_current avg @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=15n to=20n
+meas tran cg_current avg @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids] from=15n to=20n
+let quad_ma = quad_current * 1000
+let cg_ma = cg_current * 1000
+echo quad_current_ma = $&quad_ma
+echo cg_current_ma = $&cg_ma
+meas tran state_lg find v(gain_state) at=45n
+wrdata two_tone.dat v(if_p) v(if_n)
+echo "p_in_dbm = -20" > two_tone.txt
+echo "f1_if_hz = 40e6" >> two_tone.txt
+echo "f2_if_hz = 45e6" >> two_tone.txt
+echo "t_settle = 50e-9" >> two_tone.txt
+.endc
+.end

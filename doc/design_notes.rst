@@ -1,0 +1,210 @@
+Design notes
+============
+
+Device figures
+--------------
+
+``make devices`` runs the devices bench at the four corners of the lock
+(tt, ss_hot, ss_cold, ff_cold). Each probe is a 10 um device mirrored from a
+diode of its own size, at Vds of 0.6 V. The figures below come from that run on
+the kit's models, each cell giving tt / ss_hot / ss_cold / ff_cold. They
+replace the 0.55 V threshold that the plan assumed at ss_cold: a short lv NMOS
+has 0.49 V there, and a PMOS 0.52 V, while the long devices sit lower because
+the kit's threshold falls with length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - L (um)
+     - uA/um
+     - Vth (V)
+     - Vgs (V)
+     - gm/Id (1/V)
+     - gm/gds
+   * - NMOS
+     - 0.13
+     - 2
+     - 0.42 / 0.44 / 0.49 / 0.39
+     - 0.41 / 0.43 / 0.51 / 0.40
+     - 19.5 / 18.7 / 23.1 / 21.1
+     - 18.0 / 17.5 / 22.0 / 20.1
+   * - NMOS
+     - 0.13
+     - 10
+     - 0.42 / 0.44 / 0.49 / 0.39
+     - 0.50 / 0.53 / 0.59 / 0.49
+     - 12.9 / 12.3 / 14.6 / 13.8
+     - 18.0 / 17.1 / 22.7 / 20.8
+   * - NMOS
+     - 0.50
+     - 2
+     - 0.25 / 0.26 / 0.34 / 0.25
+     - 0.31 / 0.32 / 0.39 / 0.30
+     - 16.6 / 14.1 / 20.4 / 20.3
+     - 27.5 / 24.5 / 30.8 / 31.8
+   * - NMOS
+     - 0.50
+     - 10
+     - 0.25 / 0.26 / 0.34 / 0.25
+     - 0.42 / 0.46 / 0.49 / 0.40
+     - 9.8 / 8.4 / 11.7 / 11.8
+     - 26.9 / 24.9 / 29.0 / 29.5
+   * - NMOS
+     - 1.00
+     - 2
+     - 0.22 / 0.22 / 0.30 / 0.22
+     - 0.32 / 0.33 / 0.39 / 0.30
+     - 13.9 / 11.6 / 17.0 / 17.2
+     - 33.5 / 30.5 / 36.2 / 37.6
+   * - NMOS
+     - 1.00
+     - 10
+     - 0.22 / 0.22 / 0.30 / 0.22
+     - 0.46 / 0.51 / 0.51 / 0.42
+     - 7.7 / 6.4 / 9.3 / 9.5
+     - 31.9 / 29.6 / 34.1 / 34.6
+   * - PMOS
+     - 0.13
+     - 2
+     - 0.41 / 0.44 / 0.52 / 0.39
+     - 0.46 / 0.49 / 0.56 / 0.44
+     - 17.1 / 15.7 / 20.8 / 19.2
+     - 20.1 / 20.2 / 19.7 / 20.0
+   * - PMOS
+     - 0.13
+     - 10
+     - 0.41 / 0.44 / 0.52 / 0.39
+     - 0.57 / 0.61 / 0.66 / 0.54
+     - 10.0 / 9.2 / 11.2 / 11.1
+     - 16.5 / 16.4 / 16.1 / 16.5
+   * - PMOS
+     - 0.50
+     - 2
+     - 0.36 / 0.38 / 0.44 / 0.35
+     - 0.51 / 0.54 / 0.57 / 0.48
+     - 11.0 / 9.8 / 12.6 / 12.7
+     - 89.5 / 89.6 / 86.6 / 87.8
+   * - PMOS
+     - 0.50
+     - 10
+     - 0.37 / 0.38 / 0.44 / 0.35
+     - 0.72 / 0.77 / 0.76 / 0.66
+     - 5.3 / 4.8 / 6.0 / 6.1
+     - 47.3 / 42.9 / 51.1 / 51.6
+   * - PMOS
+     - 1.00
+     - 2
+     - 0.35 / 0.37 / 0.43 / 0.34
+     - 0.57 / 0.60 / 0.62 / 0.53
+     - 8.4 / 7.5 / 9.6 / 9.6
+     - 118.8 / 116.0 / 119.9 / 120.0
+   * - PMOS
+     - 1.00
+     - 10
+     - 0.36 / 0.37 / 0.43 / 0.34
+     - 0.86 / 0.92 / 0.88 / 0.78
+     - 3.7 / 3.4 / 4.3 / 4.2
+     - 39.3 / 29.4 / 52.6 / 51.5
+
+The short NMOS runs at 10 to 25 uA/um in the RF devices (CG pair, cascode,
+Gm pair, quad), where gm/Id of 8 to 13 keeps their capacitance small. Mirrors
+and tails use 0.5 um for output resistance.
+
+Failures and fixes
+------------------
+
+Each entry is a failure met while designing, with its cause and the fix.
+Figures come from schematic runs at tt unless a corner is named.
+
+Mixer conversion gain 3 to 4 dB under (2/pi) gm_eff R_L
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first mixer (16 um Gm pair at 0.5 mA, 16 um quad, 600 ohm loads) converted
+at -2.5 dB where the formula gave +0.7 dB. A sweep of the LO amplitude up to
+0.6 V a side changed nothing, so switching was not the cause. The Gm current
+measured at the quad sources was about a third short of gm_eff times the gate
+voltage: the quad's 1/gm (about 220 ohm) sits against the capacitance of the Gm
+drains and quad sources at 5.5 GHz, and the 400 fF input coupling lost another
+1.5 dB against the Gm gates with their Miller part. The fix was a 700 fF
+coupling cap, a narrower Gm device (40 um) at a higher current (0.75 mA a
+side), a wider quad (24 um) and 500 ohm loads.
+
+Gm pair at the edge of triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the Gm device at 16 um and 0.5 mA, Vgs was 0.58 V over a 0.18 V source,
+while the quad sources sat at 0.37 V, so Vds (0.19 V) was barely above Vdsat.
+The Gm device was widened, the quad-source level raised to 0.42 V through the
+LO replica, and the Gm replica in the bias block follows the Gm pair's current
+density.
+
+Input P1dB of -27.3 dBm in high gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the gain was raised to 20.6 dB, the high-gain P1dB fell to -27.3 dBm
+and the low-gain one to -17.0 dBm. Probing the chain at -24 dBm showed the
+tank and the Gm gates still linear (-0.3 dB) and the mixer output already
+1.1 dB down. The degenerated pair cuts off when gm_eff times half the
+differential gate voltage reaches the tail current, which was 0.43 V
+differential, and the LNA with its coupling put 0.36 V there at -24 dBm. The
+fix widened that range to about 0.55 V (0.75 mA tails, 2 x 260 ohm
+degeneration) and won the gain back in the buffer: PMOS followers, each
+n-well tied to its own source, have no body effect and gain about 1.5 dB more
+than the NMOS followers did.
+
+Band centres shifted by the gain-step switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An 80 um PMOS gain-step switch pulled every high-gain tank centre down by
+about 3% through its junction capacitance at the shunt's middle nodes. It is
+now 30 um, which still keeps its on-resistance small against the 2 x 220 ohm
+shunt.
+
+Gain step of 7.4 dB at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 2 x 250 ohm shunt gave 8.9 dB at tt and 7.4 dB at ss_hot, because the tank's
+loss is mostly the coil's fixed Q while the shunt follows rppd, which is high
+at the wcs corner. The shunt is now 2 x 220 ohm.
+
+Switch gates pumped above the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The overstress bench found 1.339 V across the gain-step inverter at ff_cold
+with -15 dBm held in forced high gain: the tank swing couples through the
+switch's gate capacitance onto its gate, which the small inverter does not
+hold, and the band-switch gates did the same. Each such gate now has a
+cap_cmim to its rail.
+
+One controller run per ngspice process
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Icarus co-simulation runs once per ngspice process: a second ``tran``
+after ``reset`` leaves the controller's outputs at 0 with only a warning. The
+gain bench therefore runs one transient in which the mode changes from forced
+high to forced low gain at 100 ns. Benches that need several transients (p1db,
+s11, stability, noise) instantiate the analog channel with its gain-state pins
+held where the controller holds them in a forced mode.
+
+Tail current and quad headroom at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the mixer on 0.75 mA tails, the high-gain P1dB was -22 dBm at tt but
+-25.7 dBm at ss_cold. At 1.08 V and -40 C the tails ran at 0.565 mA, because
+their 0.15 V drain sat at the edge of saturation while the diode reference had
+0.45 V. The PMOS mirrors feeding the Gm and LO replicas also had under 0.1 V
+left, so the quad sources sat at 0.31 V and the Gm pair entered triode. The
+tail reference now sits under a Gm replica driven from vb_gm, so its drain is
+at the Gm source level; the Gm and LO replicas are fed from a PMOS mirror at
+0.8 uA/um; both replicas use one 4 um finger like the devices they copy; and
+the quad is 32 um wide for a lower Vgs. The high-gain P1dB at ss_cold went to
+-24.2 dBm, still 0.2 dB short of the limit, and -23.8 dBm at ss_hot.
+
+Rail ripple on the switch gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the hold caps and stronger drivers, the gates still carry about 1 mV of
+5.5 GHz ripple around their rail with -15 dBm held in forced high gain at
+ff_cold, which puts 1.321 V across the driving inverter. The stress row
+stays open with that figure.

@@ -1,0 +1,57 @@
+* Two-bit switched cap_cmim bank across the LNA tank
+.subckt lna_bank out_p out_n band0 band1 vdd vss
+
+* fixed part, sets code 0 at the top of the band
+xcfix out_p out_n cap_cmim w=7.05u l=7.05u
+
+* bit 0: one unit cap a side
+xc0_p out_p a0 cap_cmim w=4.7u l=4.7u
+xc0_n out_n b0 cap_cmim w=4.7u l=4.7u
+* 20 um: Ron well under 1/(w C) of the unit, small off capacitance
+xsw0 a0 g0 b0 vss sg13_lv_nmos w=20u l=0.13u ng=5
+
+* bit 1: twice the unit
+xc1_p out_p a1 cap_cmim w=6.7u l=6.7u
+xc1_n out_n b1 cap_cmim w=6.7u l=6.7u
+xsw1 a1 g1 b1 vss sg13_lv_nmos w=40u l=0.13u ng=10
+
+* control inverters: band high drives the gate high and the switch nodes low
+* The second stage is strong because it must hold the switch gate against coupling.
+xi0a_p nb0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi0a_n nb0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi0b_p g0 nb0 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xi0b_n g0 nb0 vss vss sg13_lv_nmos w=2u l=0.13u
+xi1a_p nb1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi1a_n nb1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi1b_p g1 nb1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xi1b_n g1 nb1 vss vss sg13_lv_nmos w=2u l=0.13u
+
+* gate hold caps: the switch's own capacitance would pump the gate past the supply
+* split to both rails, so either level is held
+xcg0_l g0 vss cap_cmim w=12u l=12u
+xcg0_h vdd g0 cap_cmim w=12u l=12u
+xcg1_l g1 vss cap_cmim w=12u l=12u
+xcg1_h vdd g1 cap_cmim w=12u l=12u
+
+* Switch nodes sit at vss when on and at half the supply when off.
+* Half the supply keeps an off switch's oxide within 1.32 V under the full tank swing.
+xdiv0_t nb0 m0 vss rppd w=0.5u l=20u
+xdiv0_b m0 vss vss rppd w=0.5u l=20u
+xdiv1_t nb1 m1 vss rppd w=0.5u l=20u
+xdiv1_b m1 vss vss rppd w=0.5u l=20u
+* An on switch's nodes carry about 10 mV of RF across its Ron. A weak pull-up lifts them
+* about 50 mV above vss so that the gate-drain voltage stays within 1.32 V at ff_cold.
+xpull0 vdd m0 vss rhigh w=0.5u l=80u
+xpull1 vdd m1 vss rhigh w=0.5u l=80u
+* about 20 kohm: high against the unit's reactance, so the tank Q holds
+xrb0_p m0 a0 vss rppd w=0.5u l=40u
+xrb0_n m0 b0 vss rppd w=0.5u l=40u
+xrb1_p m1 a1 vss rppd w=0.5u l=40u
+xrb1_n m1 b1 vss rppd w=0.5u l=40u
+
+* estimated wire loads
+xw_a0 a0 vss cparasitic c=3f
+xw_b0 b0 vss cparasitic c=3f
+xw_a1 a1 vss cparasitic c=4f
+xw_b1 b1 vss cparasitic c=4f
+.ends lna_bank

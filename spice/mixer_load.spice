@@ -1,0 +1,25 @@
+* Mixer loads, IF shunt and LO coupling
+.subckt mixer_load if_p if_n lo_in_p lo_in_n lo_p lo_n vb_lo vdd vss
+
+* rppd loads carry the whole Gm current
+* 500 ohm: 0.375 V drop at 0.75 mA, sets (2/pi) gm_eff R_L
+xrl_p vdd if_p vss rppd w=4u l=7.43u
+xrl_n vdd if_n vss rppd w=4u l=7.43u
+
+* IF shunt, 250 fF differential: pole near 600 MHz, LO rejection
+xcif if_p if_n cap_cmim w=13u l=13u
+
+* LO coupling and bias
+* 500 fF against about 30 fF of quad gates per line
+xclo_p lo_in_p lo_p cap_cmim w=18u l=18u
+xclo_n lo_in_n lo_n cap_cmim w=18u l=18u
+* 5 kohm: corner well below the LO, light load on the 50 ohm source
+xrlo_p vb_lo lo_p vss rppd w=0.5u l=9.5u
+xrlo_n vb_lo lo_n vss rppd w=0.5u l=9.5u
+
+* estimated wire loads
+xw_ifp if_p vss cparasitic c=10f
+xw_ifn if_n vss cparasitic c=10f
+xw_lop lo_p vss cparasitic c=8f
+xw_lon lo_n vss cparasitic c=8f
+.ends mixer_load

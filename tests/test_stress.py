@@ -1,0 +1,183 @@
+"""Known-answer tests of the stress post command and its netlist flattening."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "stress"
+sys.path.insert(0, str(ROOT))
+
+from measure import datafile, post_stress  # noqa: E402
+
+FIGURES = ("vmax_v", "vgs_max_v", "vgd_max_v", "vds_max_v")
+
+# Device order of the case netlist, with the nets that ngspice names after flattening it
+CASE_DEVICES = [
+    ("xdut.xtop", {"d": "xdut.mid", "g": "in", "s": "vdd", "b": "vdd"}),
+    ("xdut.xinv.xp", {"d": "out", "g": "in", "s": "vdd", "b": "vdd"}),
+    ("xdut.xinv.xn", {"d": "out", "g": "in", "s": "0", "b": "0"}),
+    ("xdut.xinv.xbuf.xlast", {"d": "xdut.xinv.z", "g": "out", "s": "0", "b": "0"}),
+    ("xdut.xbot", {"d": "xdut.mid", "g": "bias", "s": "0", "b": "0"}),
+]
+
+
+# Helpers
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def make_stress(folder, mid, t_start=10e-9, drop=(), wrap=False):
+    """The case netlist with node waveforms whose extremes are known by hand.
+
+    From t_start on, in = 0.6 + 0.5 sin, out = 0.6 - 0.55 sin, vdd = 1.2, bias = 0.5, xdut.xinv.z = 0.2
+    and xdut.mid is held at mid. Before 10 ns vdd sits at 2.5 V, which only a window that starts
+    too early can see.
+    """
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(CASE / name, folder / name)
+    (folder / "stress.txt").write_text(f"t_start = {t_start!r}\n")
+
+    # 10 ps steps put samples on every peak of the 500 MHz sine
+    t = np.linspace(0, 30e-9, 3001)
+    sine = np.sin(2 * np.pi * 500e6 * t)
+    nodes = {
+        "bias": np.full_like(t, 0.5),
+        "in": 0.6 + 0.5 * sine,
+        "out": 0.6 - 0.55 * sine,
+        "vdd": np.where(t < 10e-9, 2.5, 1.2),
+        "xdut.mid": np.full_like(t, mid),
+        "xdut.xinv.z": np.full_like(t, 0.2),
+    }
+    columns = {"time": t}
+    columns.update({f"v({name})" if wrap else name: values for name, values in nodes.items() if name not in drop})
+    write_wrdata(folder / "stress.dat", columns)
+
+
+def run_post(folder=None, **environment):
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    env.update(environment, OPENBLAS_NUM_THREADS="1")
+    command = [sys.executable, "-m", "measure.post_stress"] + ([str(folder)] if folder else [])
+    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def assert_failed(code, figures, stderr):
+    assert code != 0
+    assert stderr.startswith("error:")
+    assert not figures
+
+
+# Netlist
+
+def test_flattened_names():
+    assert post_stress.lv_devices(CASE / "run.sp") == CASE_DEVICES
+
+
+def test_flattened_names_follow_global_nodes(tmp_path):
+    make_stress(tmp_path, 0.0)
+    with open(tmp_path / "cells.spice", "a") as cells:
+        cells.write(".global z\n")
+    devices = dict(post_stress.lv_devices(tmp_path / "run.sp"))
+    assert devices["xdut.xinv.xbuf.xlast"]["d"] == "z"
+
+
+# Figures
+
+# mid = -0.15 V: xtop (first) sees |vds| = 1.2 + 0.15 and |vgd| = 1.1 + 0.15, xbot (last) 0.65 at most.
+# mid = 1.28 V: xbot (last) sees |vds| = 1.28, xtop (first) |vgd| = 1.28 - 0.1 = 1.18 at most.
+# |vgs| is 1.15 in both, from out on the gate of xlast.
+@pytest.mark.parametrize("mid, expected, worst, other", [
+    (-0.15, {"vmax_v": 1.35, "vgs_max_v": 1.15, "vgd_max_v": 1.25, "vds_max_v": 1.35}, "xdut.xtop", "xdut.xbot"),
+    (1.28, {"vmax_v": 1.28, "vgs_max_v": 1.15, "vgd_max_v": 1.18, "vds_max_v": 1.28}, "xdut.xbot", "xdut.xtop"),
+])
+def test_post_stress(tmp_path, mid, expected, worst, other):
+    make_stress(tmp_path, mid)
+    code, figures, stderr = run_post(tmp_path)
+    assert code == 0, stderr
+    assert list(figures) == list(FIGURES)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+    assert f"{worst}," in stderr and f"{other}," not in stderr
+    assert "5 lv devices" in stderr
+
+
+def test_post_stress_window(tmp_path):
+    # From 0 s the 2.5 V start-up supply is inside: xtop's |vds| = 2.5 + 0.15
+    make_stress(tmp_path, -0.15, t_start=0.0)
+    code, figures, stderr = run_post(tmp_path)
+    assert code == 0, stderr
+    assert figures["vmax_v"] == pytest.approx(2.65, abs=1e-6)
+
+    make_stress(tmp_path, -0.15, t_start=40e-9)
+    assert_failed(*run_post(tmp_path))
+
+
+def test_post_stress_reads_signoff_dir(tmp_path):
+    make_stress(tmp_path, 1.28, wrap=True)
+    code, figures, stderr = run_post(SIGNOFF_DIR=str(tmp_path))
+    assert code == 0, stderr
+    assert figures["vmax_v"] == pytest.approx(1.28, abs=1e-6)
+
+
+# Failures
+
+def test_post_stress_missing_net(tmp_path):
+    make_stress(tmp_path, -0.15, drop=("xdut.xinv.z",))
+    code, figures, stderr = run_post(tmp_path)
+    assert_failed(code, figures, stderr)
+    assert "xdut.xinv.z" in stderr and "xdut.xinv.xbuf.xlast" in stderr
+
+
+@pytest.mark.parametrize("name", ["stress.dat", "stress.txt", "run.sp", "cells.spice"])
+def test_post_stress_missing_file(tmp_path, name):
+    make_stress(tmp_path, -0.15)
+    (tmp_path / name).unlink()
+    code, figures, stderr = run_post(tmp_path)
+    assert_failed(code, figures, stderr)
+    assert name in stderr
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("stress.dat", "\n  1.00000000e-08 ", "\n  1.00000000e-08x ", "non-number"),
+    ("stress.dat", "\n  1.00000000e-08 ", "\n  1.00000000e-08 1.2 ", "line 1002"),
+    ("stress.txt", "t_start = ", "t_start ", "not a name"),
+    ("cells.spice", "xn y a vss vss sg13_lv_nmos", "xn y a vss sg13_lv_nmos", "3 nodes"),
+    ("cells.spice", "xbuf y z vdd vss buffer", "xbuf y z vdd buffer", "3 nodes where buffer has 4"),
+    ("cells.spice", ".ends buffer", "", "no .ends"),
+    ("cells.spice", "* inverter", ".ends", "no .subckt open"),
+    ("cells.spice", "* The cells of bench stress", "+ l=1u", "continuation"),
+    ("run.sp", ".endc", "", "no .endc"),
+    ("run.sp", "\nxdut ", "\n* xdut ", "no sg13_lv_nmos"),
+])
+def test_post_stress_garbled(tmp_path, name, old, new, message):
+    make_stress(tmp_path, -0.15)
+    path = tmp_path / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    code, figures, stderr = run_post(tmp_path)
+    assert_failed(code, figures, stderr)
+    assert message in stderr
+
+
+def test_lv_devices_self_instance(tmp_path):
+    make_stress(tmp_path, -0.15)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace("xlast y a vss vss sg13_lv_nmos", "xloop y a vdd vss buffer"))
+    with pytest.raises(datafile.DataError, match="instantiates itself"):
+        post_stress.lv_devices(tmp_path / "run.sp")
