@@ -11,8 +11,8 @@ xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state 
 vsupply vdd 0 {vdd}
 iiref vdd iref 50u
 
-* ramp from -36 dBm at 20 ns, 0.35 dB each 10 ns clock
-bpower p_dbm 0 v = time < 20n ? -36 : -36 + 3.5e7 * (time - 20n)
+* ramp from -35 dBm at 20 ns to -26.6 dBm at 260 ns, 0.35 dB each 10 ns clock
+bpower p_dbm 0 v = time < 20n ? -35 : -35 + 3.5e7 * (time - 20n)
 brf_p src_p 0 v = sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * 5.54e9 * time)
 brf_n src_n 0 v = -sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * 5.54e9 * time)
 rrf_p src_p rf_p 50
@@ -41,7 +41,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.cmp) v(p_dbm) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids]
-tran 2p 300n 0 4p
+tran 2p 260n 0 4p
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n

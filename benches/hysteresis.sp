@@ -11,8 +11,8 @@ xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state 
 vsupply vdd 0 {vdd}
 iiref vdd iref 50u
 
-* up from -36 dBm at 20 ns, then down from -28 dBm at 310 ns, 0.35 dB each 10 ns clock
-bpower p_dbm 0 v = time < 20n ? -36 : time < 300n ? -36 + 3.5e7 * (time - 20n) : time < 310n ? -28 : -28 - 3.5e7 * (time - 310n)
+* up from -35.5 dBm at 20 ns, then down from -29 dBm at 270 ns, 0.35 dB each 10 ns clock
+bpower p_dbm 0 v = time < 20n ? -35.5 : time < 260n ? -35.5 + 3.5e7 * (time - 20n) : time < 270n ? -29 : -29 - 3.5e7 * (time - 270n)
 brf_p src_p 0 v = sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * 5.54e9 * time)
 brf_n src_n 0 v = -sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * 5.54e9 * time)
 rrf_p src_p rf_p 50
@@ -33,17 +33,17 @@ rclk csrc clk 50
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 vband0 band0 0 {vdd}
 vband1 band1 0 0
-* mode 01 on the way up, 10 from 300 ns on the way down
-* Release is searched from 330 ns, once the detector has settled in the new state.
-vmode0 mode0 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
-vmode1 mode1 0 pwl(0 0 300n 0 300.1n {vdd})
+* mode 01 on the way up, 10 from 260 ns on the way down
+* Release is searched from 290 ns, once the detector has settled in the new state.
+vmode0 mode0 0 pwl(0 {vdd} 260n {vdd} 260.1n 0)
+vmode1 mode1 0 pwl(0 0 260n 0 260.1n {vdd})
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.cmp) v(p_dbm) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids]
-tran 2p 680n 0 4p
+tran 2p 580n 0 4p
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n
@@ -56,7 +56,7 @@ echo cg_current_ma = $&cg_ma
 let threshold = v(vdd)[0] / 2
 wrdata hysteresis.dat v(xdut.cmp) v(p_dbm)
 echo "t_start = 25e-9" > hysteresis.txt
-echo "t_turn = 330e-9" >> hysteresis.txt
+echo "t_turn = 290e-9" >> hysteresis.txt
 echo "threshold = $&threshold" >> hysteresis.txt
 .endc
 .end

@@ -50,7 +50,7 @@ echo "state index p_in_dbm" > p1db.txt
 * Runs are named by the input power in dBm, less its sign. The save follows each reset,
 * which otherwise leaves device currents at zero.
 alterparam low_level = 0
-foreach power 40 30 28 26 24 22 20 18
+foreach power 40 28 25 24 21 18
   let emf = sqrt(0.2) * 10^(-$power / 20)
   alterparam amplitude = $&emf
   reset
@@ -71,7 +71,7 @@ foreach power 40 30 28 26 24 22 20 18
 end
 
 alterparam low_level = $high
-foreach power 30 20 18 16 14 12 10 8
+foreach power 30 18 15 14 11 8
   let emf = sqrt(0.2) * 10^(-$power / 20)
   alterparam amplitude = $&emf
   reset

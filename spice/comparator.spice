@@ -1,4 +1,4 @@
-* comparator: preamp, StrongARM latch and NAND SR latch
+* Clocked comparator with preamp, StrongARM latch and NAND SR latch
 .subckt comparator inp inn clk out vdd vss
 
 * clock buffer
@@ -8,6 +8,9 @@ xck2p clk_2 clk_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ slow edges keep overshoo
 xck2n clk_2 clk_1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ slow edges keep overshoot down
 xck3p reset clk_2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives tail and four reset gates
 xck3n reset clk_2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives tail and four reset gates
+* Slowed inner edges keep the Miller overshoot within the rails at 1.32 V.
+xcc1 clk_1 vss cap_cmim w=3u l=3u $ 14 fF
+xcc2 clk_2 vss cap_cmim w=3u l=3u $ 14 fF
 
 * preamp bias
 xpbd preamp_bias preamp_bias vdd vdd sg13_lv_pmos w=2u l=1u $ about 20 uA diode
@@ -16,7 +19,7 @@ xrpb preamp_bias vss vss rppd w=0.5u l=57.69u $ 30 kohm sets the preamp current
 * preamp
 * The preamp keeps the latch kickback off det and ref, which share one 5 ns filter each.
 xpt preamp_tail preamp_bias vdd vdd sg13_lv_pmos w=2u l=1u $ 1:1 tail
-xp1 preamp_n inp preamp_tail vdd sg13_lv_pmos w=16u l=1u $ 16 um2 for a 1 mV offset sigma
+xp1 preamp_n inp preamp_tail vdd sg13_lv_pmos w=16u l=1u $ 16 um2, about 0.8 mV pair sigma
 xp2 preamp_p inn preamp_tail vdd sg13_lv_pmos w=16u l=1u $ matched to xp1
 xrl1 preamp_n vss vss rppd w=0.5u l=57.69u $ 30 kohm, gain about 8
 xrl2 preamp_p vss vss rppd w=0.5u l=57.69u $ 30 kohm
@@ -40,6 +43,8 @@ xrlb latch_b reset vss vss sg13_lv_nmos w=0.3u l=0.13u $ reset
 * The stage nodes carry 24 fF so the input pair's channel charge cannot pull them below vss.
 xcsa stage_a vss cap_cmim w=4u l=4u $ 24 fF
 xcsb stage_b vss cap_cmim w=4u l=4u $ 24 fF
+xcla latch_a vss cap_cmim w=3u l=3u $ 14 fF, same reason on the latch outputs
+xclb latch_b vss cap_cmim w=3u l=3u $ 14 fF
 
 * sr latch
 xisp set_n latch_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ equal load on both latch sides
@@ -57,5 +62,9 @@ xr2p out_n out vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ nand pull-up
 xr1n out_n clear_n stack_r vss sg13_lv_nmos w=0.3u l=0.13u $ as xq1n
 xr2n stack_r out vss vss sg13_lv_nmos w=1u l=0.13u $ as xq2n
 xrd stack_r out_n stack_r vss sg13_lv_nmos w=0.8u l=0.13u $ as xqd
+* The stack nodes float whenever both pull-down devices are off, so they carry 14 fF to keep
+* switching charge from pulling them below vss.
+xcsq stack_q vss cap_cmim w=3u l=3u $ 14 fF
+xcsr stack_r vss cap_cmim w=3u l=3u $ 14 fF
 xwire out vss cap_cmim w=1.8u l=1.8u $ 5 fF estimated wire load to the adc_bridge
 .ends comparator

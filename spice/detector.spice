@@ -1,11 +1,11 @@
-* detector: LNA output level detector with replica reference
+* Level detector on the LNA tank, with a replica reference
 .subckt detector in_p in_n det ref ref_low vb_det ib_det vdd vss
 
 * ref_low buffer
 xlow1p low_gain_n ref_low vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum inverter, isolates the bridge
 xlow1n low_gain_n ref_low vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter
-xlow2p low_gain low_gain_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives six switch gates
-xlow2n low_gain low_gain_n vss vss sg13_lv_nmos w=1u l=0.13u $ drives six switch gates
+xlow2p low_gain low_gain_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives four switch gates
+xlow2n low_gain low_gain_n vss vss sg13_lv_nmos w=1u l=0.13u $ drives four switch gates
 
 * pmos reference
 xpd ib_det ib_det vdd vdd sg13_lv_pmos w=16u l=4u $ 20 uA diode, long L for matching
@@ -23,7 +23,7 @@ xpgg gate_mirror gm_mirror vdd vdd sg13_lv_pmos w=16u l=4u $ copy for the gate b
 xngg gate_mirror gate_mirror vss vss sg13_lv_nmos w=2u l=1u $ mirror diode
 xngw wide_bias gate_mirror vss vss sg13_lv_nmos w=2u l=1u $ 1:1 copy
 xpwd wide_bias wide_bias vdd vdd sg13_lv_pmos w=32u l=0.5u $ low-Vdsat diode
-xpwb bias_gate wide_bias vdd vdd sg13_lv_pmos w=32u l=0.5u $ low Vdsat, bias_gate sits 0.15 V below vdd at ss
+xpwb bias_gate wide_bias vdd vdd sg13_lv_pmos w=32u l=0.5u $ low Vdsat, bias_gate sits 0.2 V below vdd at ss
 
 * gate bias replica
 xngb bias_gate bias_gate bias_source vss sg13_lv_nmos w=0.75u l=0.13u $ input device over 16
@@ -81,6 +81,7 @@ xrf rectified det vss rppd w=0.5u l=38.46u $ 20 kohm, 5 ns with xcf
 xcf det vss cap_cmim w=13u l=13u $ 254 fF, also absorbs comparator kickback
 
 * replica offset
+* The legs are sized for an attack near -30.5 dBm with this LNA's 22 dB of gain at tt.
 * Offset current flows into replica_high and out of replica_low, so the replica pair sees the
 * stage 3 outputs split by a DC step and rectifies by the same law as the signal.
 xra1 drain3_p replica_high vss rppd w=0.5u l=19.23u $ 10 kohm
@@ -93,11 +94,11 @@ xrv vdd offset_bias vss rppd w=0.5u l=75.0u $ 39 kohm supply-tracking part
 xofd offset_bias offset_bias vss vss sg13_lv_nmos w=8u l=4u $ offset diode, about 40 uA
 xofm offset_pmos offset_bias vss vss sg13_lv_nmos w=8u l=4u $ 1:1 copy
 xopd offset_pmos offset_pmos vdd vdd sg13_lv_pmos w=16u l=4u $ pmos diode
-xlega replica_high offset_pmos vdd vdd sg13_lv_pmos w=1.26u l=4u $ 3.3 uA in both states
-xlegb leg_high offset_pmos vdd vdd sg13_lv_pmos w=0.884u l=4u $ 2.4 uA more in high gain
+xlega replica_high offset_pmos vdd vdd sg13_lv_pmos w=1.59u l=4u $ 4.2 uA in both states
+xlegb leg_high offset_pmos vdd vdd sg13_lv_pmos w=1.114u l=4u $ 3.0 uA more in high gain
 xlegs replica_high low_gain leg_high vdd sg13_lv_pmos w=2u l=0.13u $ on in high gain
-xsnka replica_low offset_bias vss vss sg13_lv_nmos w=0.63u l=4u $ 2.6 uA in both states
-xsnkb sink_high offset_bias vss vss sg13_lv_nmos w=0.442u l=4u $ 1.8 uA more in high gain
+xsnka replica_low offset_bias vss vss sg13_lv_nmos w=0.794u l=4u $ 3.3 uA in both states
+xsnkb sink_high offset_bias vss vss sg13_lv_nmos w=0.557u l=4u $ 2.3 uA more in high gain
 xsnks replica_low low_gain_n sink_high vss sg13_lv_nmos w=2u l=0.13u $ on in high gain
 
 * replica rectifier
