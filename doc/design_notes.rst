@@ -208,3 +208,61 @@ After the hold caps and stronger drivers, the gates still carry about 1 mV of
 5.5 GHz ripple around their rail with -15 dBm held in forced high gain at
 ff_cold, which puts 1.321 V across the driving inverter. The stress row
 stays open with that figure.
+
+Detector preamp gain at 5.5 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's two-stage preamp could not reach its 10 and 20 dB: a
+resistor-loaded stage gives about 2x at 5.5 GHz within the current budget, so
+two stages made about 12 dB. The preamp has three stages. Even so, its gain is
+2.6 dB in high gain and 12.5 dB in low gain at tt (scratch runs of the
+detector alone), so the rectifier sits near 90 mV a side at attack and 50 mV
+at release rather than at the plan's 0.21 and 0.125 V. The reference is an
+identical rectifier pair fed by the third stage's outputs split by a DC step,
+so it follows the same law as the signal and the square-law region costs
+little over temperature.
+
+Detector threshold against rppd and supply spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a fixed stage current the preamp's gain follows the absolute rppd value,
+so the plan's ratio argument did not cancel it. Each stage's current comes
+from a dVgs/R cell, which holds gm times the rppd loads over the rppd corners,
+and about 45% of the offset current comes from vdd through an rppd, so the
+reference falls with the supply as the preamp gain does.
+
+Detector attack 2 dB low, and its mismatch spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector was designed to trip at 67 mV a side, the plan's tank level at
+-30.5 dBm with 20 dB of LNA gain. This LNA has about 22 dB, so the first
+whole-channel run tripped at -32.4 dBm, and 3 of 30 mismatch samples fell
+below -34 dBm (spread -34.5 to -30.6 dBm). The offset legs were scaled by
+1.26 to move the attack up by 2 dB. The spread itself comes from the third
+stage's DC offset, which the replica follows at first order, the rectifier
+pair's own offset, and the small offset legs; splitting the replica around
+the common mode with equal-width legs is the next step.
+
+Hysteresis on ramps
+~~~~~~~~~~~~~~~~~~~
+
+The 5 ns filter and the clocked comparator read the attack high on a rising
+ramp and the release low on a falling one, so the ramp bench sees more
+hysteresis than the static thresholds (3.6 to 4.3 dB static against 4.4 to
+6.3 dB on the ramps). At ss_hot the attack rises 1.8 dB over tt while the
+release stays, which puts the hysteresis over 6 dB there.
+
+Comparator undershoot at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's latch and clock-buffer nodes ring below vss and above vdd
+during switching at ff_cold, which puts up to 1.40 V across its clock-buffer
+devices in the stress bench. Caps and a dummy device removed larger
+undershoots; the rest stays open with the stress row.
+
+Replica finger width
+~~~~~~~~~~~~~~~~~~~~
+
+A single 16 um finger runs 17 mV lower in Vgs than 8 um fingers at the same
+current density, and a 2 um finger differs again. Every replica in the bias
+block and the detector keeps the finger width of the device it copies.

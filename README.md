@@ -31,7 +31,36 @@ Receivers in 0.13 um CMOS* (sections 5.2, 5.3 and 5.5) to a 1.2 V supply.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run` of the first landing's CI,
+on schematics: the whole channel with every block as transistors, the
+controller in the loop in the transient benches, and no layout yet. The
+model's figures do not exist yet. "Worst" is the worst corner of tt, ss_hot
+(1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+
+| row | limit | worst (corner) | range over corners | status |
+|---|---|---|---|---|
+| conversion gain, high gain, tt | at least 14 dB | 17.44 dB (tt) | | met |
+| conversion gain, high gain | at least 14 dB | 15.11 dB (ss_hot) | 15.11 to 17.90 dB | met |
+| gain step | 8 to 12 dB | 11.33 dB (ff_cold) | 8.68 to 11.33 dB | met |
+| supply power, high gain, tt | at most 18 mW | 14.46 mW (tt) | | met |
+| LNA noise figure, 5.5 GHz | at most 5 dB | 4.09 dB (ss_hot) | 2.44 to 4.09 dB | met |
+| S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -14.2 dB (ff_cold) | -27.0 to -14.2 dB | met |
+| LNA stability, mu, 0.1 to 20 GHz | at least 1 | 1.041 (ss_cold) | 1.041 to 1.046 | met |
+| input P1dB, high gain | at least -24 dBm | -23.1 dBm (ss_cold) | -23.1 to -21.4 dBm | met |
+| input P1dB, low gain | at least -14 dBm | -13.5 dBm (ss_cold) | -13.5 to -10.3 dBm | met |
+| detector attack | -34 to -27 dBm | -28.9 dBm (ss_hot) | -30.7 to -28.9 dBm | met |
+| detector attack, 30 mismatch samples at tt | -34 to -27 dBm | -28.9 dBm | -31.7 to -28.9 dBm | met |
+| release below attack | 3 to 6 dB | 6.48 dB (ss_hot) | 4.57 to 6.48 dB | open |
+| low-gain state entered after the step | at most 100 ns | 52.2 ns | 52.2 ns at every corner | met |
+| low-gain state held after entry | at least 100 ns | 147.8 ns | 147.8 ns at every corner | met |
+| largest lv terminal voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.374 V (ff_cold) | | open |
+| two-tone IIP3, low gain (stretch) | at least 0 dBm | -3.3 dBm (tt) | | missed |
+| model against transistors | within 1 dB | | | not built |
+| dynamic range in 20 MHz, model (stretch) | at least 70 dB | | | not built |
+| controller bench, reset test, flow | | | | not built |
+
+The held time is the rest of the 250 ns run after entry: no toggle was seen
+in it. `signoff/pending` gives the reason for every open row.
 
 ## Use
 
@@ -105,7 +134,25 @@ analog channel with the gain-state pins held where the controller holds them
 in a forced mode. The measurement code in `measure/` turns each bench's data
 into figures, and `tests/` holds its tests.
 
-CPU_TABLE
+CPU time of one run of each bench at tt, as user plus system time of
+`signoff sim` on this machine (the first landing's timing run, under load from
+other simulations):
+
+| bench | analysis | CPU time |
+|---|---|---|
+| gain | 200 ns transient, controller in the loop | 124 s |
+| p1db | 12 transients of 50 ns | P1DB_CPU |
+| s11 | AC in 4 codes and 2 states | 7 s |
+| stability | AC, 0.1 to 20 GHz, 16 sweeps | 10 s |
+| noise | noise at 5.5 GHz | 2 s |
+| detector | 260 ns ramp | 172 s |
+| hysteresis | 580 ns ramp up and down | HYST_CPU |
+| adapt | 250 ns step | 245 s |
+| two_tone | 250 ns, two tones | 215 s |
+| stress | 30 ns at -15 dBm | 56 s |
+
+A whole `signoff run` (four corners, 30 mismatch samples of the detector and
+the planted fault) took 23 minutes on 8 cores.
 
 ## Layout of the repository
 
