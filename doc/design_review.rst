@@ -28,63 +28,87 @@ transistors, made with ``signoff sim`` or ``make corners``.
      - Bled quad clips at about 95 mV a side, both P1dB rows fail.
      - high
      - No bleeders; the quad carries the whole Gm current.
-     - p1db at every corner in CI, and it prints the smallest Gm-device
-       current at the -24 dBm (high gain) and -14 dBm (low gain) drives:
-       the smallest current at -24 dBm was 0.24 mA (ss_cold) to 0.31 mA, and at -14 dBm 0.18 mA (ss_cold) to 0.37 mA, so no pair cut off. Both P1dB rows are met at every corner (high gain -23.1 dBm at ss_cold, low gain -13.5 dBm at ss_cold).
+     - p1db at every corner in CI, and it prints the smallest Gm-device current
+       at the -24 dBm (high gain) and -14 dBm (low gain) drives: the smallest
+       current at -24 dBm was 0.24 mA (ss_cold) to 0.31 mA, and at -14 dBm 0.18
+       mA (ss_cold) to 0.37 mA, so no pair cut off. Both P1dB rows are met at
+       every corner (high gain -23.1 dBm at ss_cold, low gain -13.5 dBm at
+       ss_cold).
    * - R3
      - Band-bank switch nodes pulled to vdd, so no switch turns on.
      - high
      - Switch nodes at vss when on, near half the supply when off.
-     - s11 prints each code's tank centre against the band table and each
-       on-switch's Vgs: on-switch Vgs is 1.06 V at the ss corners, 1.18 V at tt and 1.29 V at ff_cold. Tank centres lie within 0.5% of the table at tt, but 2.4 to 3.6% low at ss and 2.8 to 3.1% high at ff_cold, where the cap and rppd corners move the tank, so the 2% criterion is met at tt only. S11 stays at -14.2 dB or better.. The detector at 5.15 GHz in code 3 and
-       5.85 GHz in code 0 runs under ``make corners``: on-switch Vgs is 1.06 V at the ss corners, 1.18 V at tt and 1.29 V at ff_cold. Tank centres lie within 0.5% of the table at tt, but 2.4 to 3.6% low at ss and 2.8 to 3.1% high at ff_cold, where the cap and rppd corners move the tank, so the 2% criterion is met at tt only. S11 stays at -14.2 dB or better.B
+     - s11 prints each code's tank centre against the band table and each on-
+       switch's Vgs. On-switch Vgs is 1.06 V at the ss corners, 1.18 V at tt
+       and 1.29 V at ff_cold. Tank centres lie within 0.5% of the table at tt,
+       but 2.4 to 3.6% low at the ss corners and 2.8 to 3.1% high at ff_cold,
+       where the cap and rppd corners move the tank, so the 2% criterion is met
+       at tt only; S11 stays at -14.2 dB or better. The detector at 5.15 GHz in
+       code 3 and 5.85 GHz in code 0 runs under ``make corners`` (the Records
+       page): -30.7 to -28.9 dBm and -31.4 to -27.5 dBm over the corners.
    * - R4
      - Plain CG input impedance depends on rds; gain step 7.4 to 8.7 dB.
      - high
      - Cascode over the CG pair.
      - s11 prints Zin at 5.5 GHz in both states, and gain_step runs at every
-       corner: |Zin| at 5.5 GHz is 68 to 98 ohm differential over the corners, within 2 ohm between the states, and the gain step is 8.7 to 11.3 dB.
+       corner: |Zin| at 5.5 GHz is 68 to 98 ohm differential over the corners,
+       within 2 ohm between the states, and the gain step is 8.7 to 11.3 dB.
    * - R5
      - NF at ss_hot 5.1 dB with a fixed CG current.
      - high
      - CG current sized for gm + gmb of 20 mS at ss_hot.
-     - noise at every corner, printing gm + gmb beside nf_db: NF 3.20 dB at tt and 4.09 dB at ss_hot, where gm + gmb is 20.4 mS (24.8 mS at tt).
+     - noise at every corner, printing gm + gmb beside nf_db: NF 3.20 dB at tt
+       and 4.09 dB at ss_hot, where gm + gmb is 20.4 mS (24.8 mS at tt).
    * - R6
      - Detector release in the rectifier's square-law region; hysteresis
        outside 3 to 6 dB under a 6 mV offset.
      - high
-     - ref_low raises the preamp gain by the LNA's step and steps the
-       reference by the hysteresis.
+     - ref_low raises the preamp gain by the LNA's step and steps the reference
+       by the hysteresis.
      - detector at every corner and over 30 mismatch samples, hysteresis at
-       every corner in CI: attack -30.7 to -28.9 dBm over the corners and -31.7 to -28.9 dBm over the 30 samples; hysteresis 4.6 to 6.5 dB, over 6 dB at ss_hot and ss_cold (open in signoff/pending).. The 30-sample hysteresis record runs
-       under ``make corners``: attack -30.7 to -28.9 dBm over the corners and -31.7 to -28.9 dBm over the 30 samples; hysteresis 4.6 to 6.5 dB, over 6 dB at ss_hot and ss_cold (open in signoff/pending).B
+       every corner in CI: attack -30.7 to -28.9 dBm over the corners and -31.7
+       to -28.9 dBm over the 30 samples; hysteresis 4.6 to 6.5 dB, over 6 dB at
+       ss_hot and ss_cold (open in signoff/pending). The 30-sample hysteresis
+       record runs under ``make corners`` (the Records page): RESULT_R6B
    * - R7
      - Benches without the mixer's real operating point detune the tank.
      - medium
      - Every bench instantiates the whole channel.
-     - Each bench prints the tank DC level and the Gm (quad-pair) current:
-       at each corner the tank DC level agrees within 2 mV and the Gm current within 0.5% across the gain, detector, s11 and noise benches. The CG current reads 3.02 mA in the transient benches against 2.82 mA in the AC benches at tt, because the transient source returns its 50 ohm to vss beside the input coil.
+     - Each bench prints the tank DC level and the Gm (quad-pair) current: at
+       each corner the tank DC level agrees within 2 mV and the Gm current
+       within 0.5% across the gain, detector, s11 and noise benches. The CG
+       current reads 3.02 mA in the transient benches against 2.82 mA in the AC
+       benches at tt, because the transient source returns its 50 ohm to vss
+       beside the input coil.
    * - R8
      - Follower sinks out of saturation at ss_cold.
      - medium
      - Replica-biased followers; PMOS followers with the well on the source
        were taken (see the design notes).
      - p1db prints the follower current source's Vdsat and its Vds at the
-       output peak at -24 and -14 dBm: the source keeps 0.27 V (ss_cold) to 0.61 V against a Vdsat of 0.17 to 0.23 V at -24 dBm, and 0.26 V (ss_cold) or more at -14 dBm.
+       output peak at -24 and -14 dBm: the source keeps 0.27 V (ss_cold) to
+       0.61 V against a Vdsat of 0.17 to 0.23 V at -24 dBm, and 0.26 V
+       (ss_cold) or more at -14 dBm.
    * - R9
      - Thin-oxide overstress at -15 dBm in forced high gain.
      - medium
      - Cascode takes the tank swing; bank off nodes at half the supply.
      - stress bench, a row of the project's own at ff_cold (at most 1.32 V):
-       1.374 V at ff_cold in the comparator; the LNA reaches 1.321 V and the detector 1.323 V from rail ripple. Open in signoff/pending.
+       1.374 V at ff_cold in the comparator; the LNA reaches 1.321 V and the
+       detector 1.323 V from rail ripple. Open in signoff/pending.
    * - R10
      - CI CPU time undercounted.
      - medium
      - Short benches for faults, long records under make targets.
-     - The README records the CPU time of one run of each bench at tt, and
-       CI prints its own duration.
+     - The README records the CPU time of one run of each bench at tt, and CI
+       prints its own duration.
    * - R11
      - Input coil drop cuts the CG current by up to 20%.
      - low
      - The vb_cg replica carries the coil's loss resistance, scaled.
-     - gain prints the CG drain current at every corner: 3.02 mA at tt, 2.55 mA at ss_hot, 2.43 mA at ss_cold and 3.47 mA at ff_cold. The replica holds the coil drop, but its PMOS feed runs short of headroom at 1.08 V, so the current falls about 17% at the ss corners; the noise row still holds there.
+     - gain prints the CG drain current at every corner: 3.02 mA at tt, 2.55 mA
+       at ss_hot, 2.43 mA at ss_cold and 3.47 mA at ff_cold. The replica holds
+       the coil drop, but its PMOS feed runs short of headroom at 1.08 V, so
+       the current falls about 17% at the ss corners; the noise row still holds
+       there.
+

@@ -1,8 +1,6 @@
 """Known-answer tests of the stress post command and its netlist flattening."""
 
-import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ CASE = ROOT / "tests" / "cases" / "stress"
 sys.path.insert(0, str(ROOT))
 
 from measure import datafile, post_stress  # noqa: E402
+from postrun import assert_failed, run_post, write_wrdata  # noqa: E402
 
 FIGURES = ("vmax_v", "vgs_max_v", "vgd_max_v", "vds_max_v")
 
@@ -29,12 +28,13 @@ CASE_DEVICES = [
 
 # Helpers
 
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in table]
-    Path(path).write_text("\n".join(lines) + "\n")
+def run_stress(folder=None, **environment):
+    return run_post("stress", folder, **environment)
+
+
+def assert_no_figure(code, figures, stderr):
+    assert_failed(code, figures, stderr)
+    assert not figures
 
 
 def make_stress(folder, mid, t_start=10e-9, drop=(), wrap=False):
@@ -64,24 +64,6 @@ def make_stress(folder, mid, t_start=10e-9, drop=(), wrap=False):
     write_wrdata(folder / "stress.dat", columns)
 
 
-def run_post(folder=None, **environment):
-    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    env.update(environment, OPENBLAS_NUM_THREADS="1")
-    command = [sys.executable, "-m", "measure.post_stress"] + ([str(folder)] if folder else [])
-    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done.returncode, figures, done.stderr
-
-
-def assert_failed(code, figures, stderr):
-    assert code != 0
-    assert stderr.startswith("error:")
-    assert not figures
-
-
 # Netlist
 
 def test_flattened_names():
@@ -107,7 +89,7 @@ def test_flattened_names_follow_global_nodes(tmp_path):
 ])
 def test_post_stress(tmp_path, mid, expected, worst, other):
     make_stress(tmp_path, mid)
-    code, figures, stderr = run_post(tmp_path)
+    code, figures, stderr = run_stress(tmp_path)
     assert code == 0, stderr
     assert list(figures) == list(FIGURES)
     for name, value in expected.items():
@@ -119,17 +101,17 @@ def test_post_stress(tmp_path, mid, expected, worst, other):
 def test_post_stress_window(tmp_path):
     # From 0 s the 2.5 V start-up supply is inside: xtop's |vds| = 2.5 + 0.15
     make_stress(tmp_path, -0.15, t_start=0.0)
-    code, figures, stderr = run_post(tmp_path)
+    code, figures, stderr = run_stress(tmp_path)
     assert code == 0, stderr
     assert figures["vmax_v"] == pytest.approx(2.65, abs=1e-6)
 
     make_stress(tmp_path, -0.15, t_start=40e-9)
-    assert_failed(*run_post(tmp_path))
+    assert_no_figure(*run_stress(tmp_path))
 
 
 def test_post_stress_reads_signoff_dir(tmp_path):
     make_stress(tmp_path, 1.28, wrap=True)
-    code, figures, stderr = run_post(SIGNOFF_DIR=str(tmp_path))
+    code, figures, stderr = run_stress(SIGNOFF_DIR=str(tmp_path))
     assert code == 0, stderr
     assert figures["vmax_v"] == pytest.approx(1.28, abs=1e-6)
 
@@ -138,8 +120,8 @@ def test_post_stress_reads_signoff_dir(tmp_path):
 
 def test_post_stress_missing_net(tmp_path):
     make_stress(tmp_path, -0.15, drop=("xdut.xinv.z",))
-    code, figures, stderr = run_post(tmp_path)
-    assert_failed(code, figures, stderr)
+    code, figures, stderr = run_stress(tmp_path)
+    assert_no_figure(code, figures, stderr)
     assert "xdut.xinv.z" in stderr and "xdut.xinv.xbuf.xlast" in stderr
 
 
@@ -147,8 +129,8 @@ def test_post_stress_missing_net(tmp_path):
 def test_post_stress_missing_file(tmp_path, name):
     make_stress(tmp_path, -0.15)
     (tmp_path / name).unlink()
-    code, figures, stderr = run_post(tmp_path)
-    assert_failed(code, figures, stderr)
+    code, figures, stderr = run_stress(tmp_path)
+    assert_no_figure(code, figures, stderr)
     assert name in stderr
 
 
@@ -170,8 +152,8 @@ def test_post_stress_garbled(tmp_path, name, old, new, message):
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
-    code, figures, stderr = run_post(tmp_path)
-    assert_failed(code, figures, stderr)
+    code, figures, stderr = run_stress(tmp_path)
+    assert_no_figure(code, figures, stderr)
     assert message in stderr
 
 

@@ -141,12 +141,12 @@ other simulations):
 | bench | analysis | CPU time |
 |---|---|---|
 | gain | 200 ns transient, controller in the loop | 124 s |
-| p1db | 12 transients of 50 ns | P1DB_CPU |
+| p1db | 12 transients of 50 ns | 329 s |
 | s11 | AC in 4 codes and 2 states | 7 s |
 | stability | AC, 0.1 to 20 GHz, 16 sweeps | 10 s |
 | noise | noise at 5.5 GHz | 2 s |
 | detector | 260 ns ramp | 172 s |
-| hysteresis | 580 ns ramp up and down | HYST_CPU |
+| hysteresis | 580 ns ramp up and down | 335 s |
 | adapt | 250 ns step | 245 s |
 | two_tone | 250 ns, two tones | 215 s |
 | stress | 30 ns at -15 dBm | 56 s |
@@ -164,5 +164,5 @@ the planted fault) took 23 minutes on 8 cores.
 | `measure/` | measurement code run after each bench |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `records/` | the configuration of the records that CI leaves out |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the design review, and the records of `make corners` |
 | `tests/` | unit tests, test inputs in `cases/`, planted faults in `faults/` |
