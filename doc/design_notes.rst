@@ -256,8 +256,8 @@ Comparator undershoot at ff_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The comparator's latch and clock-buffer nodes ring below vss and above vdd
-during switching at ff_cold, which puts up to 1.40 V across its clock-buffer
-devices in the stress bench. Caps and a dummy device removed larger
+during switching at ff_cold, which puts up to 1.37 V across its devices
+in the stress bench. Caps and a dummy device removed larger
 undershoots; the rest stays open with the stress row.
 
 Replica finger width

@@ -38,4 +38,10 @@ and code 0 loses gain at 5.85 GHz.
 Hysteresis over mismatch
 ------------------------
 
-MISMATCH_RECORD
+The hysteresis bench at tt over 30 fixed-seed mismatch samples (the
+``hysteresis_mismatch`` stretch row of the records configuration). Release
+lay 3.92 to 6.72 dB below attack, with a median near 4.6 dB, and 5 of the 30
+samples lay above the 6 dB limit (6.02, 6.03, 6.38, 6.38 and 6.72 dB). The
+nominal run gave 4.98 dB. The ramp reads about 1 dB more hysteresis than the
+static thresholds, and the detector's offset mismatch moves attack and
+release apart, so this record fails as the corner row at ss_hot does.

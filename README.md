@@ -107,8 +107,9 @@ the layouts and the model are not built yet and stand in `signoff/pending`.
 | 0 | 5.675 to 5.850 | 5.76 |
 
 A boundary frequency belongs to the higher band. The largest input for
-mode 01 (forced high gain) is -15 dBm; the stress bench holds every lv device
-within 1.32 V there except for the 1 mV listed under open items.
+mode 01 (forced high gain) is -15 dBm. At that input the stress bench finds
+1.374 V across a comparator device at ff_cold, over the 1.32 V limit, so the
+row stays open in `signoff/pending`.
 
 ## Changes from the published receiver
 
