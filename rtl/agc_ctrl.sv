@@ -4,7 +4,10 @@
 // and the detector reference to the low-gain state after 2 consecutive highs
 // of the synchronised comparator and back after 16 consecutive lows, then
 // ignores the comparator for 4 cycles while the detector settles. The other
-// modes force either state or hold the present one.
+// modes force either state or hold the present one. The mode pins are
+// synchronised and a new code is taken only once it has been seen on two
+// successive clocks, so the state follows a mode change 3 clocks after the first
+// edge that samples both new bits (MODE_LATENCY).
 module agc_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -23,6 +26,9 @@ module agc_ctrl (
     localparam int LEAVE_RUN = 16;
     localparam int HOLDOFF   = 4;
 
+    localparam int MODE_LATENCY = 3;
+
+    logic [1:0] mode_meta, mode_sync, mode_last, mode_taken, mode_now;
     logic       cmp_meta, cmp_sync;
     logic       low_state, next_state;
     logic [3:0] run_count;
@@ -40,12 +46,32 @@ module agc_ctrl (
         end
     end
 
+    // mode synchroniser and filter
+    // Two pins that change on either side of a clock edge show an in-between
+    // code for one cycle (00 to 11 passes 01 or 10). That code must never act,
+    // so a code is taken only when two successive synchronised samples agree.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode_meta  <= MODE_AUTO;
+            mode_sync  <= MODE_AUTO;
+            mode_last  <= MODE_AUTO;
+            mode_taken <= MODE_AUTO;
+        end else begin
+            mode_meta  <= mode;
+            mode_sync  <= mode_meta;
+            mode_last  <= mode_sync;
+            mode_taken <= mode_now;
+        end
+    end
+
+    assign mode_now = mode_sync == mode_last ? mode_sync : mode_taken;
+
     // next state
     assign toward   = low_state ? !cmp_sync : cmp_sync;
     assign run_done = toward && run_count == (low_state ? 4'(LEAVE_RUN - 1) : 4'(ENTER_RUN - 1));
 
     always_comb begin
-        case (mode)
+        case (mode_now)
             MODE_AUTO: next_state = (holdoff_count == 3'd0 && run_done) ? !low_state : low_state;
             MODE_HIGH: next_state = 1'b0;
             MODE_LOW:  next_state = 1'b1;
@@ -67,7 +93,7 @@ module agc_ctrl (
             end else if (holdoff_count != 3'd0) begin
                 holdoff_count <= holdoff_count - 3'd1;
                 run_count     <= 4'd0;
-            end else if (mode != MODE_AUTO || !toward) begin
+            end else if (mode_now != MODE_AUTO || !toward) begin
                 run_count <= 4'd0;
             end else begin
                 run_count <= run_count + 4'd1;

@@ -11,6 +11,9 @@ VVP = ROOT / "build" / "agc_ctrl.vvp"
 # 2 synchroniser stages and 2 consecutive highs, one more if cmp meets an edge
 ENTER_CYCLES = range(4, 6)
 
+# the edge that sees the mode pins change, then the controller's stated latency
+FORCE_CYCLES = 1 + int(re.search(r"MODE_LATENCY\s*=\s*(\d+)", (ROOT / "rtl" / "agc_ctrl.sv").read_text())[1])
+
 
 def figure(log, name):
     match = re.search(rf"^{name} = (\d+)\s*$", log, re.M)
@@ -41,4 +44,4 @@ def test_ctrl_cosim_smoke(tmp_path):
     # reports as a warning only.
     assert "mismatched XSPICE/co-simulator" not in log, log[-3000:]
     assert figure(log, "enter_cycles") in ENTER_CYCLES
-    assert figure(log, "force_cycles") == 1
+    assert figure(log, "force_cycles") == FORCE_CYCLES

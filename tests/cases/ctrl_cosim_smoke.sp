@@ -25,7 +25,7 @@ meas tran t_enter when v(lna_low)={vdd/2} rise=1
 let enter_cycles = floor((t_enter - t_edge)/10n) + 1
 echo enter_cycles = $&enter_cycles
 
-* mode 01 must force high gain at the next edge
+* mode 01 forces high gain after the controller's mode latency
 meas tran t_mode when v(mode0)={vdd/2} rise=1
 meas tran t_force when v(lna_low)={vdd/2} fall=1
 let force_cycles = floor((t_force - t_mode)/10n) + 1
