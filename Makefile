@@ -3,11 +3,16 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/dubalmix.toml
 RECORDS := records/dubalmix_records.toml
+CROSSINGS := records/dubalmix_crossings.toml
+CROSSING_CORNERS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 BENCHES := gain p1db s11 stability noise detector hysteresis adapt two_tone stress
 JOBS ?= $(shell nproc)
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_CELLS := mixer_quad lna_core
 
-.PHONY: all build devices typical corners layout model sweeps test unit signoff clean
+.PHONY: all build devices typical corners gds layout model sweeps test unit signoff clean
 
 all: build
 
@@ -19,26 +24,49 @@ build/agc_ctrl.vvp: rtl/agc_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # device figures at the four corners
-devices:
+devices: build gds
+	@echo "make devices: the devices bench at the four corners, about a minute"
 	$(SIGNOFF) sim $(CONFIG) devices --corner $(CORNERS) -j $(JOBS) --out build/devices
 
 # whole channel at typical: -50 dBm at 5.54 GHz against a 5.50 GHz LO
-typical: build
-	$(SIGNOFF) sim $(CONFIG) gain --corner tt --out build/typical | tee build/typical.log
+typical: build gds
+	@echo "make typical: the gain bench at tt with the extracted core, about 5 CPU minutes"
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0 --out build/typical | tee build/typical.log
 	@$(PYTHON) -m measure.summary build/typical.log cg_hg_db if_freq_mhz
 
 # every bench at every corner, then the records that CI leaves out
-corners: build
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners | tee build/corners.log
-	$(SIGNOFF) sim $(RECORDS) detector_band_low detector_band_high --corner $(CORNERS) -j $(JOBS) --out build/records_edges | tee build/records_edges.log
-	$(SIGNOFF) sim $(RECORDS) hysteresis --corner tt --samples 30 -j $(JOBS) --out build/records_mismatch | tee build/records_mismatch.log
+corners: build gds
+	@echo "make corners: every bench at four corners, then the records; about 6 CPU hours"
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners | tee build/corners.log
+	$(SIGNOFF) sim $(RECORDS) detector hysteresis --corner $(CORNERS) --at edge=1,2 --samples 0 -j $(JOBS) --out build/records_edges | tee build/records_edges.log
+	$(SIGNOFF) sim $(RECORDS) gain --corner $(CORNERS) --at lo_amp=0.1416,0.2825 --samples 0 -j $(JOBS) --out build/records_lo | tee build/records_lo.log
+	$(SIGNOFF) sim $(RECORDS) hysteresis comparator_offset --corner tt --samples 30 -j $(JOBS) --out build/records_mismatch | tee build/records_mismatch.log
+	$(SIGNOFF) sim $(RECORDS) rppd_noise --corner $(CORNERS) -j $(JOBS) --out build/records_rppd | tee build/records_rppd.log
+	$(SIGNOFF) sim $(CROSSINGS) noise s11 stability gain detector --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
-layout model:
+# drawn cells: GDS from the drawing scripts, then each cell's own sign-off
+gds:
+	mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+		echo "$(KLAYOUT) -b -r layout/$$cell.py"; \
+		KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -b -r layout/$$cell.py || exit 1; \
+	done
+
+layout: build gds
+	@echo "make layout: sign-off of each drawn cell, then the whole channel at tt on the extracted core; about 10 CPU minutes"
+	@status=0; for cell in $(LAYOUT_CELLS); do \
+		$(SIGNOFF) run signoff/$$cell.toml || status=1; \
+	done; \
+	$(SIGNOFF) sim $(CONFIG) gain noise s11 --corner tt -j 3 --out build/layout_channel | tee build/layout_channel.log || status=1; \
+	exit $$status
+
+model:
 	@echo "make $@: not built yet; it stands in signoff/pending"
 	@exit 1
 
 # transistor two-tone at typical; the model's records are not built yet
-sweeps: build
+sweeps: build gds
+	@echo "make sweeps: the transistor two-tone at tt, about 5 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out build/sweeps | tee build/sweeps.log
 	@echo "make sweeps: the model's two-tone and dynamic-range records are not built yet; they stand in signoff/pending"
 
@@ -49,7 +77,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: build
+signoff: build gds
+	@echo "make signoff: signoff run on every configuration in signoff/; about an hour on 8 cores"
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		$(SIGNOFF) run $$config || status=1; \

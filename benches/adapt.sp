@@ -40,17 +40,17 @@ vmode1 mode1 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(gain_state) v(xdut.cmp) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids]
+save v(gain_state) v(xdut.cmp) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xdut.xchannel.xlna.xlt_p.l1[i]
 tran 2p 250n 0 4p
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n
 meas tran quad_current avg @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=15n to=20n
-meas tran cg_current avg @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids] from=15n to=20n
+meas tran tank_current avg @l.xdut.xchannel.xlna.xlt_p.l1[i] from=15n to=20n
 let quad_ma = quad_current * 1000
-let cg_ma = cg_current * 1000
+let tank_ma = tank_current * 1000
 echo quad_current_ma = $&quad_ma
-echo cg_current_ma = $&cg_ma
+echo tank_current_ma = $&tank_ma
 let threshold = v(vdd)[0] / 2
 wrdata adapt.dat v(gain_state) v(xdut.cmp)
 echo "t_step = 50e-9" > adapt.txt

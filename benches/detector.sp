@@ -6,33 +6,49 @@ dubalmix detector: attack threshold on a rising ramp of 0.35 dB a clock, forced 
 .include "$ROOT/spice/agc_ctrl_cosim.spice"
 .include "$ROOT/spice/dubalmix.spice"
 
+* band: 0 for 5.54 GHz in code 1, 1 for 5.15 GHz in code 3, 2 for 5.85 GHz in code 0
+.param edge=0
+.param f_rf={edge == 1 ? 5.15e9 : edge == 2 ? 5.85e9 : 5.54e9}
+.param f_lo={f_rf - 40e6}
+
+* ramp from -34 dBm at 20 ns to the attack limit of -27 dBm at 220 ns
+* The run ends with the ramp, so an attack above the limit finds no crossing and fails.
+* The band edges, which are records, ramp on to -25 dBm.
+.param p_end={edge == 0 ? -27 : -25}
+.csparam t_stop={20e-9 + (p_end + 34) / 3.5e7}
+
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
 
+* supply and reference
 vsupply vdd 0 {vdd}
 iiref vdd iref 50u
 
-* ramp from -35 dBm at 20 ns to -26.6 dBm at 260 ns, 0.35 dB each 10 ns clock
-bpower p_dbm 0 v = time < 20n ? -35 : -35 + 3.5e7 * (time - 20n)
-brf_p src_p 0 v = sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * 5.54e9 * time)
-brf_n src_n 0 v = -sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * 5.54e9 * time)
+* antenna: 100 ohm differential, pad estimate 80 fF a side
+bpower p_dbm 0 v = time < 20n ? -34 : -34 + 3.5e7 * (time - 20n)
+brf_p src_p 0 v = sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * {f_rf} * time)
+brf_n src_n 0 v = -sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * {f_rf} * time)
 rrf_p src_p rf_p 50
 rrf_n src_n rf_n 50
 cpad_p rf_p 0 80f
 cpad_n rf_n 0 80f
 
-vlo_p lsrc_p 0 dc 0 sin(0 0.2 5.5e9)
-vlo_n lsrc_n 0 dc 0 sin(0 -0.2 5.5e9)
+* LO: 0.2 V peak a side from 50 ohm, 40 MHz below the RF
+vlo_p lsrc_p 0 dc 0 sin(0 0.2 {f_lo})
+vlo_n lsrc_n 0 dc 0 sin(0 -0.2 {f_lo})
 rlo_p lsrc_p lo_p 50
 rlo_n lsrc_n lo_n 50
+
+* baseband load
 cif_p if_p 0 1p
 cif_n if_n 0 1p
 rif if_p if_n 10k
 
+* clock, reset, band code, mode 01
 vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk csrc clk 50
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
-vband0 band0 0 {vdd}
-vband1 band1 0 0
+vband0 band0 0 {edge == 2 ? 0 : vdd}
+vband1 band1 0 {edge == 1 ? vdd : 0}
 vmode0 mode0 0 {vdd}
 vmode1 mode1 0 0
 
@@ -40,17 +56,17 @@ vmode1 mode1 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.cmp) v(p_dbm) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids]
-tran 2p 260n 0 4p
+save v(xdut.cmp) v(p_dbm) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xdut.xchannel.xlna.xlt_p.l1[i]
+tran 2p $&t_stop 0 4p
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n
 meas tran quad_current avg @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=15n to=20n
-meas tran cg_current avg @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids] from=15n to=20n
+meas tran tank_current avg @l.xdut.xchannel.xlna.xlt_p.l1[i] from=15n to=20n
 let quad_ma = quad_current * 1000
-let cg_ma = cg_current * 1000
+let tank_ma = tank_current * 1000
 echo quad_current_ma = $&quad_ma
-echo cg_current_ma = $&cg_ma
+echo tank_current_ma = $&tank_ma
 let threshold = v(vdd)[0] / 2
 wrdata detector.dat v(xdut.cmp) v(p_dbm)
 echo "t_start = 25e-9" > detector.txt

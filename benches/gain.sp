@@ -1,10 +1,18 @@
-dubalmix gain: conversion gain in forced high and low gain, -50 dBm at 5.54 GHz
+dubalmix gain: conversion gain in forced high and low gain, -50 dBm at 5.54 GHz or a band edge
 .include "$ROOT/spice/coil.spice"
 .include "$ROOT/spice/lna.spice"
 .include "$ROOT/spice/mixer.spice"
 .include "$ROOT/spice/channel.spice"
 .include "$ROOT/spice/agc_ctrl_cosim.spice"
 .include "$ROOT/spice/dubalmix.spice"
+
+* band: 0 for 5.54 GHz in code 1, 1 for 5.15 GHz in code 3, 2 for 5.85 GHz in code 0
+.param edge=0
+.param f_rf={edge == 1 ? 5.15e9 : edge == 2 ? 5.85e9 : 5.54e9}
+.param f_lo={f_rf - 40e6}
+
+* LO amplitude a side, 0.2 V nominal; the LO record runs it 3 dB under and over
+.param lo_amp=0.2
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
 
@@ -13,16 +21,16 @@ vsupply vdd 0 {vdd}
 iiref vdd iref 50u
 
 * antenna: 100 ohm differential, -50 dBm available, pad estimate 80 fF a side
-vrf_p src_p 0 dc 0 sin(0 1.4142m 5.54e9)
-vrf_n src_n 0 dc 0 sin(0 -1.4142m 5.54e9)
+vrf_p src_p 0 dc 0 sin(0 1.4142m {f_rf})
+vrf_n src_n 0 dc 0 sin(0 -1.4142m {f_rf})
 rrf_p src_p rf_p 50
 rrf_n src_n rf_n 50
 cpad_p rf_p 0 80f
 cpad_n rf_n 0 80f
 
-* LO: 0.2 V peak a side from 50 ohm
-vlo_p lsrc_p 0 dc 0 sin(0 0.2 5.5e9)
-vlo_n lsrc_n 0 dc 0 sin(0 -0.2 5.5e9)
+* LO from 50 ohm, 40 MHz below the RF
+vlo_p lsrc_p 0 dc 0 sin(0 {lo_amp} {f_lo})
+vlo_n lsrc_n 0 dc 0 sin(0 {-lo_amp} {f_lo})
 rlo_p lsrc_p lo_p 50
 rlo_n lsrc_n lo_n 50
 
@@ -31,12 +39,14 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 rif if_p if_n 10k
 
-* clock, reset, band code 1, mode 01 then 10 at 100 ns
+* clock, reset, band code, mode 01 then 10 at 100 ns
+* The state follows the mode after the controller's synchroniser, near 132 ns, and
+* the low-gain window is placed from that gain_state edge by the post script.
 vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk csrc clk 50
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
-vband0 band0 0 {vdd}
-vband1 band1 0 0
+vband0 band0 0 {edge == 2 ? 0 : vdd}
+vband1 band1 0 {edge == 1 ? vdd : 0}
 vmode0 mode0 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 vmode1 mode1 0 pwl(0 0 100n 0 100.1n {vdd})
 
@@ -44,25 +54,27 @@ vmode1 mode1 0 pwl(0 0 100n 0 100.1n {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(if_p) v(if_n) i(vsupply) v(gain_state) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids]
-tran 2p 200n 0 4p
+save v(if_p) v(if_n) i(vsupply) v(gain_state) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xdut.xchannel.xlna.xlt_p.l1[i]
+tran 2p 235n 0 4p
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n
 meas tran quad_current avg @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=15n to=20n
-meas tran cg_current avg @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids] from=15n to=20n
+meas tran tank_current avg @l.xdut.xchannel.xlna.xlt_p.l1[i] from=15n to=20n
 let quad_ma = quad_current * 1000
-let cg_ma = cg_current * 1000
+let tank_ma = tank_current * 1000
 echo quad_current_ma = $&quad_ma
-echo cg_current_ma = $&cg_ma
+echo tank_current_ma = $&tank_ma
 meas tran state_hg find v(gain_state) at=95n
-meas tran state_lg find v(gain_state) at=195n
-wrdata gain.dat v(if_p) v(if_n) i(vsupply)
+meas tran state_lg find v(gain_state) at=230n
+let threshold = v(vdd)[0] / 2
+wrdata gain.dat v(if_p) v(if_n) i(vsupply) v(gain_state)
 echo "p_in_dbm = -50" > gain.txt
 echo "f_if_hz = 40e6" >> gain.txt
 echo "t_hg_start = 25e-9" >> gain.txt
 echo "t_hg_end = 100e-9" >> gain.txt
-echo "t_lg_start = 125e-9" >> gain.txt
-echo "t_lg_end = 200e-9" >> gain.txt
+echo "t_settle = 25e-9" >> gain.txt
+echo "t_lg_span = 75e-9" >> gain.txt
+echo "threshold = $&threshold" >> gain.txt
 .endc
 .end

@@ -34,12 +34,10 @@ set num_threads=1
 op
 let tank_dc = v(tank_p)
 let quad_ma = @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] * 1000
-let cg_ma = @n.xdut.xlna.xcore.xcg_p.nsg13_lv_nmos[ids] * 1000
-let cg_gm_total_ms = (@n.xdut.xlna.xcore.xcg_p.nsg13_lv_nmos[gm] + @n.xdut.xlna.xcore.xcg_p.nsg13_lv_nmos[gmb]) * 1000
+let tank_ma = i(l.xdut.xlna.xlt_p.l1) * 1000
 echo tank_dc_v = $&tank_dc
 echo quad_current_ma = $&quad_ma
-echo cg_current_ma = $&cg_ma
-echo cg_gm_plus_gmb_ms = $&cg_gm_total_ms
+echo tank_current_ma = $&tank_ma
 
 noise v(tank_p, tank_n) vsource lin 3 5.45e9 5.55e9
 setplot noise1

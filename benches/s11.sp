@@ -40,10 +40,10 @@ set wr_vecnames
 op
 let tank_dc = v(tank_p)
 let quad_ma = @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] * 1000
-let cg_ma = @n.xdut.xlna.xcore.xcg_p.nsg13_lv_nmos[ids] * 1000
+let tank_ma = i(l.xdut.xlna.xlt_p.l1) * 1000
 echo tank_dc_v = $&tank_dc
 echo quad_current_ma = $&quad_ma
-echo cg_current_ma = $&cg_ma
+echo tank_current_ma = $&tank_ma
 let level = v(vdd)
 set high = $&level
 foreach code 0 1 2 3

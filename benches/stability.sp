@@ -37,10 +37,10 @@ set wr_vecnames
 op
 let tank_dc = v(tank_p)
 let quad_ma = @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] * 1000
-let cg_ma = @n.xdut.xlna.xcore.xcg_p.nsg13_lv_nmos[ids] * 1000
+let tank_ma = i(l.xdut.xlna.xlt_p.l1) * 1000
 echo tank_dc_v = $&tank_dc
 echo quad_current_ma = $&quad_ma
-echo cg_current_ma = $&cg_ma
+echo tank_current_ma = $&tank_ma
 let level = v(vdd)
 set high = $&level
 foreach code 0 1 2 3
@@ -68,14 +68,14 @@ foreach code 0 1 2 3
     alterparam drive_in = 1
     alterparam drive_out = 0
     reset
-    ac dec 60 0.1e9 20e9
+    ac dec 40 0.1e9 100e9
     let z11 = v(rf_p) - v(rf_n)
     let z21 = v(tank_p) - v(tank_n)
     set first = $curplot
     alterparam drive_in = 0
     alterparam drive_out = 1
     reset
-    ac dec 60 0.1e9 20e9
+    ac dec 40 0.1e9 100e9
     let z12 = v(rf_p) - v(rf_n)
     let z22 = v(tank_p) - v(tank_n)
 

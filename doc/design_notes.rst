@@ -266,3 +266,103 @@ Replica finger width
 A single 16 um finger runs 17 mV lower in Vgs than 8 um fingers at the same
 current density, and a 2 um finger differs again. Every replica in the bias
 block and the detector keeps the finger width of the device it copies.
+
+Gain step that followed the tank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The shunt step of the first cut gave 7.9 dB at ss_hot and 12.2 dB at ff_cold
+at 5.85 GHz in code 0, because the shunt sits across a tank whose loss and
+tuning move with the corners. The first try at current steering hung a 144 um
+dump cascode to vdd on the cascode node beside the 64 um tank cascode. It gave
+12.3 dB at tt and still moved with the band code. A 0.13 um cascode has a
+gm/gds near 18, so its input impedance rises with its drain load, and the split
+followed the ratio of the two input impedances (tank against vdd) rather than
+the widths. The CG pair is now split 20:44 at the input node, where both halves
+see the same source and low-impedance cascodes, and the 44 um half is steered
+to vdd in low gain. The step is 9.6 to 10.4 dB over the band, both states and
+all four corners (LNA-only AC runs at tt, ss_hot, ss_cold and ff_cold).
+
+Tank moved by the old shunt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Removing the rppd shunt and its PMOS switch took their junction capacitance
+off the tank, so every code moved up about 2.5%. The bank was re-centred, and
+again after the core was drawn, because the extracted core has more
+capacitance at the cascode nodes than the estimated loads. The bank is set
+against the extracted core.
+
+Conversion gain that followed the LO
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the LO 3 dB under 0.2 V a side the gain fell 2.3 dB at ss_hot. Widening
+the quad alone made it worse. The operating point showed the Gm pair with
+0.193 V across it against a Vdsat of 0.202 V at ss_hot, so the pair sat in
+triode, and the quad sources ride up with the LO peaks, so a larger LO lifted
+the pair out of triode and raised the gain. The Gm source level came down from
+0.18 to 0.13 V (the Gm replica's resistor), which gives the pair about 60 mV
+more, and the quad went to 64 um with 1.8 pF LO coupling and the LO replica
+current halved to keep the quad sources where they were. The LO dependence at
+ss_hot went from -2.3 dB to about -1.1 dB for 3 dB less LO, which is still over
+the 1 dB aim (see the Records page).
+
+Tail capacitance against the degeneration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Doubling the tail mirrors to 300 um, to keep them saturated at 0.13 V, raised
+the gain by 3 dB and pulled the high-gain P1dB down by 2.6 dB. The tails' drain
+capacitance (about 300 fF a side) shunts the Gm sources at 5.5 GHz and so
+bypasses the differential degeneration, and a change of the degeneration
+resistors from 260 to 460 ohm moved the gain by only 0.15 dB. The tails are
+back at 150 um, near the edge of saturation, where the reference under the Gm
+replica sees the same drain level and keeps their current.
+
+Input P1dB at ss_hot after the gain came back
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the Gm pair out of triode the channel gained 1.5 to 3 dB, and the
+high-gain P1dB fell to -25.9 dBm at tt. Probing the chain at -24 dBm at ss_hot
+showed the LNA within 0.2 dB and the mixer 0.9 dB compressed: the quad's drain
+dips to 0.55 V with the IF swing while its source rides to 0.54 V on the LO
+peaks, so the quad enters triode at 1.08 V. The Gm coupling cap went from
+700 fF to 270 fF, a divider against the Gm gates, which takes the drive down
+without moving the tank.
+
+Band edges at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tank's loaded Q of about 8 gave 1.9 dB of loss 4.6% off its centre, which is
+where the top of code 3 sits at ss_hot (tank 3% low) and 5.15 GHz sits at
+ff_cold (tank 3% high). The tank coil went from 2.4 to 3.1 nH with a 7.3 kohm
+differential rppd across the tank, which keeps the peak gain and lowers the
+loaded Q to about 6. The LNA gain at 5.15 GHz in code 3 at ff_cold rose from
+20.4 to 22.8 dB.
+
+CG current over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CG current was 17% low at the ss corners. Feeding the replica from the
+low-headroom PMOS distribution at 144 um brought it to 2.95 mA at ss_hot and
+2.75 mA at ss_cold, against 3.43 mA at tt and 3.88 mA at ff_cold (noise bench,
+tank coil current). The remaining spread comes from the NMOS feed mirror under
+the PMOS distribution, whose drain follows the supply, so its current rises
+with vdd; it was left, since the noise row holds.
+
+Oxide limit equal to the top supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_cold the oxide limit equals the supply, so a gate held at a rail has no
+margin, and a millivolt of 5.5 GHz coupled from the tank puts it over. The
+LNA's steering drivers and the band bank's inverters now switch between inner
+rails at 0.96 and 0.04 of the supply from a small rppd string with MIM decaps.
+Only gates driven straight from a pin (band0, band1, lna_low) may sit at a
+rail. The off level of the tank-side steering cascode is 0.3 of the supply, so
+its gate to drain stays within the limit at the tank's peak in low gain.
+
+Stability sweep with no inner minimum
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The least mu sat at the 20 GHz end of the sweep. Sweeping to 100 GHz shows mu
+falling steadily toward 1 (1.022 at 20 GHz, 1.011 at 50 GHz, 1.006 at 100 GHz at
+tt in code 0), with the tank port's |S22| rising toward 1 as both ports become
+reactive. There is no minimum inside any sweep. The bench sweeps to 100 GHz and
+prints where its least value lies.

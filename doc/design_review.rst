@@ -112,3 +112,150 @@ transistors, made with ``signoff sim`` or ``make corners``.
        the coil drop, but its PMOS feed runs short of headroom at 1.08 V, so
        the current falls about 17% at the ss corners; the noise row still holds
        there.
+
+Review of the first landing
+---------------------------
+
+The first landed channel was read again, with copies of the gain bench run at
+the band edges and at other LO levels. Each finding below changed the design.
+Unless a run says otherwise, its figures come from the extracted core (lna_core
+and mixer_quad drawn, every other block schematic), whole channel, made with
+``signoff sim`` on this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R12
+     - At 5.85 GHz in code 0 the gain step was 7.90 dB at ss_hot and
+       12.16 dB at ff_cold, and the high-gain gain 14.53 dB at ss_hot. The
+       shunt step followed the tank's loss and tuning.
+     - high
+     - Current steering: the CG pair is split 20:44 at the input node and the
+       44 um half is sent to vdd in low gain, so the step is a ratio of
+       widths (20 log(64/20) = 10.1 dB). The tank coil went to 3.1 nH with a
+       damping rppd, which lowers the loaded Q from 8 to about 6.
+     - Rows of the project's own run the gain bench at 5.15 GHz in code 3 and
+       5.85 GHz in code 0 at every corner (``conv_gain_band_edges``,
+       ``gain_step_band_edges``). Results: see the README's table.
+   * - R13
+     - 3 dB less LO cost 2.3 dB of gain at ss_hot.
+     - high
+     - The Gm pair was in triode at ss_hot, and the quad sources ride up with
+       the LO, so the gain followed the LO. The Gm source level went from
+       0.18 to 0.13 V, the quad to 64 um, the LO coupling to 1.8 pF.
+     - LO record under ``make corners`` (the Records page). The gain moves by
+       at most 1 dB for the LO 3 dB over nominal at every corner, but still
+       by more than 1 dB for the LO 3 dB under at ss_hot. Open.
+   * - R14
+     - Hysteresis 6.48 dB at ss_hot, 6.12 dB at ss_cold, and over 6 dB in 5
+       of 30 mismatch samples.
+     - high
+     - See the detector's entry in the design notes.
+     - hysteresis row at every corner in CI, and the 30-sample record under
+       ``make corners``.
+   * - R15
+     - 1.374 V in the comparator at ff_cold, 1.321 and 1.323 V in the LNA and
+       detector inverters, and a forward-biased n-well junction under the
+       gain-step switch.
+     - medium
+     - The stress figure holds Vgs, Vgd, Vgb and Vds at 1.32 V and prints the
+       largest forward junction bias as a figure of its own. The shunt switch
+       is gone. Internal gate drivers in the LNA, bank and detector swing
+       between inner rails, and the comparator runs from a local 0.95 vdd rail.
+     - stress and forward_bias rows at ff_cold.
+   * - R16
+     - CG current 17% low at the ss corners.
+     - medium
+     - The vb_cg replica is fed from the low-headroom PMOS distribution.
+     - noise bench, tank coil current (equal to the CG current in high gain):
+       3.43 mA at tt, 2.95 mA at ss_hot, 2.75 mA at ss_cold, 3.88 mA at
+       ff_cold. The spread that remains comes from the NMOS feed mirror's
+       supply dependence and was left, since the noise row holds.
+   * - R17
+     - mu's minimum sat at 20 GHz, the end of the sweep.
+     - medium
+     - The sweep runs to 100 GHz and the bench prints where mu is least.
+     - stability row at every corner. On the schematic mu falls steadily
+       toward 1 as both ports become reactive, with no minimum inside any
+       sweep. On the extracted core it has a minimum inside the sweep at three
+       corners (26.6 GHz at ss_cold, 33.5 GHz at ff_cold, 42.2 GHz at tt),
+       and at 100 GHz at ss_hot.
+   * - R18
+     - Margins too thin to survive the drawn core.
+     - medium
+     - Gain, step and S11 were given margin. The high-gain P1dB and the
+       gain at the code edges at ss_hot trade against each other, because
+       the mixer's Gm pair compresses first.
+     - The rows on the extracted core (README). The P1dB margin at ss_hot and
+       the gain margin at 5.15 GHz at ff_cold stay under 1 dB.
+   * - R19
+     - rppd noise in .noise unchecked.
+     - low
+     - A one-resistor .noise deck compares an rppd with an ideal resistor.
+     - ``benches/records/rppd_noise.sp`` under ``make corners``: the rppd's
+       noise density over its resistance equals the ideal resistor's (ratio
+       1.0000) at all four corners, with 924 to 1140 ohm of rppd.
+   * - R20
+     - Synchronised mode pins move the state change into the gain bench's
+       low-gain window and the hysteresis bench's release search.
+     - high
+     - The controller states its mode-to-state latency (3 clocks). The gain
+       and hysteresis post scripts find the gain_state edge in the data and
+       start their windows a settling time after it.
+     - ``tests/test_ctrl_modes.py`` checks the latency. The gain bench's state
+       changes at 132.2 ns after the mode change at 100.1 ns.
+   * - R21
+     - CI cost about 88 gain runs at tt.
+     - high
+     - Detector and hysteresis ramps narrowed around the thresholds at the same
+       rate. CI prints its CPU time.
+     - The README records CI's CPU time beside one gain run at tt.
+   * - R22
+     - Gain step and hysteresis did not track.
+     - high
+     - The LNA step is a width ratio; the detector's switched step is matched
+       to it.
+     - Hysteresis at both band edges under ``make corners``.
+   * - R23
+     - The planted LNA fault edits a block that is now drawn.
+     - medium
+     - The planted circuit fault is the CG replica in the bias block at half
+       width (``tests/faults/bias_cg_replica_half.patch``), caught by the
+       supply power row. The layout fault crosses two quad gates in the
+       drawing script, caught by LVS.
+     - The faults check of ``signoff run`` on both configurations.
+   * - R24
+     - A stress figure over every terminal pair fails by construction.
+     - high
+     - Junctions are judged by forward bias, oxides by voltage (R15).
+     - stress and forward_bias rows.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - S1
+     - From automatic in low gain to hold, with mode bit 0 before a clock
+       edge and bit 1 after it, the controller saw 01 for one cycle, forced
+       high gain and then held it.
+     - high
+     - Both mode bits pass two flip-flops each, and a code is acted on only
+       after two successive equal samples. Latency 3 clocks.
+     - ``tests/test_ctrl_modes.py`` (Icarus): the skewed change in both
+       orders, all twelve mode changes skewed across an edge, one-cycle
+       glitches of every code and the latency. All five tests fail on the
+       unsynchronised controller.

@@ -1,4 +1,4 @@
-"""Largest |Vgs|, |Vgd| and |Vds| of every lv device in the netlist that the stress bench ran."""
+"""Oxide stress and forward junction bias of every lv device in the netlist that the stress bench ran."""
 
 import os
 import re
@@ -13,7 +13,16 @@ from measure.datafile import DataError
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("d", "g", "s", "b")
 GROUND = ("0", "gnd")
-PAIRS = (("vgs", "g", "s"), ("vgd", "g", "d"), ("vds", "d", "s"))
+OXIDE = (("vgs", "g", "s"), ("vgd", "g", "d"), ("vgb", "g", "b"), ("vds", "d", "s"))
+JUNCTIONS = (("source", "s"), ("drain", "d"))
+
+# Leaf cells of the kit's ngspice models, which hold no lv device of their own
+KIT_CELLS = {
+    "bondpad", "cap_cmim", "cap_rfcmim", "cparasitic", "dantenna", "ddnwpsub", "diodevdd_2kv", "diodevdd_4kv",
+    "diodevss_2kv", "diodevss_4kv", "dpantenna", "dpwdnw", "isolbox", "nmoscl_2", "nmoscl_4", "npn13g2",
+    "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "ntap1", "pnpmpa", "ptap1", "rhigh",
+    "rparasitic", "rppd", "rsil", "schottky_nbl1", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
+}
 
 # ngspice takes ; anywhere and $ after a blank as the start of a comment
 INLINE_COMMENT = re.compile(r";.*|\s\$(\s.*)?$")
@@ -100,7 +109,10 @@ def read_netlist(path):
 
 
 def lv_devices(path):
-    """(name, {terminal: net}) of every lv device, under the names that ngspice gives them once flattened."""
+    """(name, model, {terminal: net}) of every lv device, under the names that ngspice gives them once flattened.
+
+    An extracted cell is one flat subcircuit whose devices Magic numbered, so it is read like any other.
+    """
     subcircuits, top, nodes_global = read_netlist(path)
     found = []
 
@@ -122,7 +134,7 @@ def lv_devices(path):
             if cell in DEVICES:
                 if len(nets) != len(TERMINALS):
                     raise DataError(f"{place}: {cell} {words[0]} has {len(nets)} nodes, not 4")
-                found.append((name, dict(zip(TERMINALS, nets))))
+                found.append((name, cell, dict(zip(TERMINALS, nets))))
             elif cell in subcircuits:
                 inner_ports, body = subcircuits[cell]
                 if cell in above:
@@ -130,6 +142,9 @@ def lv_devices(path):
                 if len(nets) != len(inner_ports):
                     raise DataError(f"{place}: {words[0]} has {len(nets)} nodes where {cell} has {len(inner_ports)} ports")
                 expand(body, name + ".", dict(zip(inner_ports, nets)), (*above, cell))
+            # A cell that was not read could hold lv devices that would then go unjudged
+            elif cell not in KIT_CELLS:
+                raise DataError(f"{place}: {words[0]} instantiates {cell}, which is neither a subcircuit read here nor a kit cell")
 
     expand(top, "", {}, ())
     if not found:
@@ -138,6 +153,10 @@ def lv_devices(path):
 
 
 # Voltages
+
+def describe(name, nets, *terminals):
+    return f"{name} ({', '.join(f'{terminal} {nets[terminal]}' for terminal in terminals)})"
+
 
 def measure(folder):
     devices = lv_devices(folder / "run.sp")
@@ -148,30 +167,46 @@ def measure(folder):
     after = time >= settings["t_start"]
     if not after.any():
         raise DataError(f"{folder / 'stress.dat'} ends at {time[-1]:g} s, before t_start")
+    time = time[after]
     voltages = {re.sub(r"^v\((.*)\)$", r"\1", name): values.real[after]
                 for name, values in vectors.items() if name != vectors.scale_name.lower()}
-    voltages["0"] = np.zeros(np.count_nonzero(after))
+    voltages["0"] = np.zeros(len(time))
 
-    # Worst of each pair as (volts, device, time)
-    worst = {pair: (-1.0, "", 0.0) for pair, _, _ in PAIRS}
-    for name, nets in devices:
-        missing = [net for net in nets.values() if net not in voltages]
+    # Worst of each oxide pair and of the junctions as (volts, where, time)
+    worst = {pair: (-np.inf, "", 0.0) for pair, _, _ in OXIDE}
+    forward = (-np.inf, "", 0.0)
+    for name, model, nets in devices:
+        missing = [f"{terminal} {net}" for terminal, net in nets.items() if net not in voltages]
         if missing:
-            raise DataError(f"{folder / 'stress.dat'} holds no voltage of {', '.join(missing)} (on {name})")
-        for pair, plus, minus in PAIRS:
+            raise DataError(f"{folder / 'stress.dat'} holds no voltage of {name}'s {', '.join(missing)}")
+
+        for pair, plus, minus in OXIDE:
             across = np.abs(voltages[nets[plus]] - voltages[nets[minus]])
             index = int(np.argmax(across))
             if across[index] > worst[pair][0]:
-                worst[pair] = (float(across[index]), name, float(time[after][index]))
+                worst[pair] = (float(across[index]), describe(name, nets, plus, minus), float(time[index]))
+
+        # A junction is forward-biased where an NMOS terminal sits under its bulk, or a PMOS one over it
+        for junction, terminal in JUNCTIONS:
+            bulk, side = voltages[nets["b"]], voltages[nets[terminal]]
+            bias = bulk - side if model == "sg13_lv_nmos" else side - bulk
+            index = int(np.argmax(bias))
+            if bias[index] > forward[0]:
+                where = f"{describe(name, nets, terminal, 'b')}, {junction} to bulk"
+                forward = (float(bias[index]), where, float(time[index]))
 
     pair = max(worst, key=lambda key: worst[key][0])
-    volts, name, when = worst[pair]
-    print(f"worst of {len(devices)} lv devices: {name}, |{pair}| {volts:.4f} V at {when * 1e9:.3f} ns",
+    volts, where, when = worst[pair]
+    print(f"worst oxide or drain-source of {len(devices)} lv devices: {where}, |{pair}| {volts:.4f} V "
+          f"at {when * 1e9:.3f} ns", file=sys.stderr, flush=True)
+    volts, where, when = forward
+    print(f"largest forward junction bias: {where}, {volts:.4f} V at {when * 1e9:.3f} ns",
           file=sys.stderr, flush=True)
 
-    yield "vmax_v", volts
-    for pair, _, _ in PAIRS:
+    yield "vmax_v", worst[pair][0]
+    for pair, _, _ in OXIDE:
         yield f"{pair}_max_v", worst[pair][0]
+    yield "forward_bias_v", forward[0]
 
 
 if __name__ == "__main__":

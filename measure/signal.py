@@ -196,6 +196,39 @@ def held_time(t, v, threshold, t_enter, rising=True):
     return float(leave - t_enter)
 
 
+def crossings(t, v, threshold, t_after=None, t_before=None):
+    """Times of every crossing of v through threshold, and whether each rises. A sample at the threshold counts as above."""
+    t, v = _waveform(t, v)
+    above = v >= threshold
+    hits = np.flatnonzero(above[1:] != above[:-1])
+    times = t[hits] + (threshold - v[hits]) * (t[hits + 1] - t[hits]) / (v[hits + 1] - v[hits])
+    rising = above[hits + 1]
+
+    keep = np.ones(len(times), dtype=bool)
+    if t_after is not None:
+        keep &= times >= t_after
+    if t_before is not None:
+        keep &= times <= t_before
+    return times[keep], rising[keep]
+
+
+def only_edge(t, v, threshold, rising=True, t_after=None, t_before=None):
+    """Time of the one crossing of a logic waveform through threshold, which must go the given way."""
+    times, rises = crossings(t, v, threshold, t_after, t_before)
+    limits = [] if t_after is None else [f"after {t_after:g} s"]
+    limits += [] if t_before is None else [f"before {t_before:g} s"]
+    span = " " + " and ".join(limits) if limits else ""
+    if not len(times):
+        raise NoCrossing(f"no edge through {threshold:g} V{span}")
+    if len(times) > 1:
+        listed = ", ".join(f"{time:g}" for time in times)
+        raise ValueError(f"{len(times)} edges through {threshold:g} V{span} (at {listed} s), where one is expected")
+    if bool(rises[0]) != rising:
+        found, wanted = ("falls", "rising") if rising else ("rises", "falling")
+        raise ValueError(f"the one edge{span} {found} at {times[0]:g} s, where a {wanted} edge is expected")
+    return float(times[0])
+
+
 def ramp_threshold(t, level, p_dbm, rising=True, threshold=None, t_after=0.0, t_before=None):
     """Ramp power in dBm at the first crossing of level through threshold."""
     if threshold is None:

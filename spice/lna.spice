@@ -8,6 +8,6 @@ xlin_p rf_p vss coil l=4.5n
 xlin_n rf_n vss coil l=4.5n
 
 * tank coils to vdd
-xlt_p vdd out_p coil l=2.4n
-xlt_n vdd out_n coil l=2.4n
+xlt_p vdd out_p coil l=3.1n
+xlt_n vdd out_n coil l=3.1n
 .ends lna

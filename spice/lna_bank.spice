@@ -2,29 +2,43 @@
 .subckt lna_bank out_p out_n band0 band1 vdd vss
 
 * fixed part, sets code 0 at the top of the band
-xcfix out_p out_n cap_cmim w=7.05u l=7.05u
+xcfix out_p out_n cap_cmim w=6.05u l=6.05u
+
+* tank damping, 7.3 kohm differential
+* It brings the tank's loaded Q from 8 to about 6 at the same peak gain, so the tank spreads
+* of +-3% over the corners cost less at the edges of each code.
+xrdamp out_p out_n vss rppd w=1u l=28u
 
 * bit 0: one unit cap a side
-xc0_p out_p a0 cap_cmim w=4.7u l=4.7u
-xc0_n out_n b0 cap_cmim w=4.7u l=4.7u
+xc0_p out_p a0 cap_cmim w=4.2u l=4.2u
+xc0_n out_n b0 cap_cmim w=4.2u l=4.2u
 * 20 um: Ron well under 1/(w C) of the unit, small off capacitance
 xsw0 a0 g0 b0 vss sg13_lv_nmos w=20u l=0.13u ng=5
 
 * bit 1: twice the unit
-xc1_p out_p a1 cap_cmim w=6.7u l=6.7u
-xc1_n out_n b1 cap_cmim w=6.7u l=6.7u
+xc1_p out_p a1 cap_cmim w=5.95u l=5.95u
+xc1_n out_n b1 cap_cmim w=5.95u l=5.95u
 xsw1 a1 g1 b1 vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * control inverters: band high drives the gate high and the switch nodes low
 * The second stage is strong because it must hold the switch gate against coupling.
-xi0a_p nb0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi0a_n nb0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi0b_p g0 nb0 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xi0b_n g0 nb0 vss vss sg13_lv_nmos w=2u l=0.13u
-xi1a_p nb1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi1a_n nb1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi1b_p g1 nb1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xi1b_n g1 nb1 vss vss sg13_lv_nmos w=2u l=0.13u
+* Both stages run between inner rails, so no gate sits at a supply rail, where the tank's
+* coupling of a millivolt would take it past the oxide limit at 1.32 V.
+xi0a_p nb0 band0 rail_high vdd sg13_lv_pmos w=1u l=0.13u
+xi0a_n nb0 band0 rail_low vss sg13_lv_nmos w=0.5u l=0.13u
+xi0b_p g0 nb0 rail_high vdd sg13_lv_pmos w=4u l=0.13u
+xi0b_n g0 nb0 rail_low vss sg13_lv_nmos w=2u l=0.13u
+xi1a_p nb1 band1 rail_high vdd sg13_lv_pmos w=1u l=0.13u
+xi1a_n nb1 band1 rail_low vss sg13_lv_nmos w=0.5u l=0.13u
+xi1b_p g1 nb1 rail_high vdd sg13_lv_pmos w=4u l=0.13u
+xi1b_n g1 nb1 rail_low vss sg13_lv_nmos w=2u l=0.13u
+
+* inner rails, 0.96 and 0.04 of the supply
+xrail_1 vdd rail_high vss rppd w=0.5u l=2.6u
+xrail_2 rail_high rail_low vss rppd w=0.5u l=59.2u
+xrail_3 rail_low vss vss rppd w=0.5u l=2.6u
+xc_high rail_high vss cap_cmim w=15u l=15u
+xc_low rail_low vss cap_cmim w=15u l=15u
 
 * gate hold caps: the switch's own capacitance would pump the gate past the supply
 * split to both rails, so either level is held

@@ -10,9 +10,9 @@ xrl_n vdd if_n vss rppd w=4u l=7.43u
 xcif if_p if_n cap_cmim w=13u l=13u
 
 * LO coupling and bias
-* 500 fF against about 30 fF of quad gates per line
-xclo_p lo_in_p lo_p cap_cmim w=18u l=18u
-xclo_n lo_in_n lo_n cap_cmim w=18u l=18u
+* 1.8 pF against about 120 fF of quad gates per line, so the quad sees most of the LO
+xclo_p lo_in_p lo_p cap_cmim w=34u l=34u
+xclo_n lo_in_n lo_n cap_cmim w=34u l=34u
 * 5 kohm: corner well below the LO, light load on the 50 ohm source
 xrlo_p vb_lo lo_p vss rppd w=0.5u l=9.5u
 xrlo_n vb_lo lo_n vss rppd w=0.5u l=9.5u

@@ -168,6 +168,33 @@ def test_held_time(pulse):
     assert signal.held_time(t, 1.2 - level, 0.6, 2e-9, rising=False) == pytest.approx(4e-9)
 
 
+def test_crossings(pulse):
+    t, level, _ = pulse
+    times, rising = signal.crossings(t, level, 0.6)
+    assert times == pytest.approx([2e-9, 6e-9])
+    assert list(rising) == [True, False]
+    times, rising = signal.crossings(t, level, 0.6, t_after=3e-9)
+    assert times == pytest.approx([6e-9]) and list(rising) == [False]
+    # A touch of the threshold is an edge each way
+    times, rising = signal.crossings([0, 1, 2], [0, 0.6, 0], 0.6)
+    assert times == pytest.approx([1, 1]) and list(rising) == [True, False]
+
+
+def test_only_edge(pulse):
+    t, level, _ = pulse
+    assert signal.only_edge(t, level, 0.6, t_before=4e-9) == pytest.approx(2e-9)
+    assert signal.only_edge(t, level, 0.6, rising=False, t_after=4e-9) == pytest.approx(6e-9)
+    assert signal.only_edge(t, 1.2 - level, 0.6, rising=False, t_before=4e-9) == pytest.approx(2e-9)
+    with pytest.raises(ValueError, match="falls at 6e-09 s, where a rising"):
+        signal.only_edge(t, level, 0.6, t_after=4e-9)
+    with pytest.raises(ValueError, match="rises at 2e-09 s, where a falling"):
+        signal.only_edge(t, level, 0.6, rising=False, t_before=4e-9)
+    with pytest.raises(ValueError, match="2 edges"):
+        signal.only_edge(t, level, 0.6)
+    with pytest.raises(signal.NoCrossing):
+        signal.only_edge(t, np.zeros_like(t), 0.6)
+
+
 def test_ramp_threshold_direction(pulse):
     t, level, power = pulse
     assert signal.ramp_threshold(t, level, power, rising=True, threshold=0.6) == pytest.approx(-30)
@@ -278,14 +305,20 @@ def test_read_settings(tmp_path):
 
 # Post commands: gain
 
-def make_gain(folder, gain_hg=20.0, gain_lg=10.0, current=-10e-3):
+def make_gain(folder, gain_hg=20.0, gain_lg=10.0, current=-10e-3, edge=132e-9, end=None, state=None):
+    """Forced high gain, then low gain from the gain_state edge, after a 20 ns burst at 30 dB that the settling
+    time must skip. state gives the corners of gain_state in place of one rise at edge."""
     write_settings(folder / "gain.txt", p_in_dbm=-50, f_if_hz=40e6, t_hg_start=25e-9, t_hg_end=100e-9,
-                   t_lg_start=125e-9, t_lg_end=200e-9)
-    t = jittered_time(200e-9, 0.2e-9)
-    gain = np.where(t < 100e-9, gain_hg, gain_lg)
+                   t_settle=25e-9, t_lg_span=75e-9, threshold=0.6)
+    t = jittered_time(edge + 103e-9 if end is None else end, 0.2e-9)
+    gain = np.where(t < edge, gain_hg, np.where(t < edge + 20e-9, 30.0, gain_lg))
     half = signal.dbm_to_amplitude(-50) * 10 ** (gain / 20) / 2 * np.cos(2 * np.pi * 40e6 * t + 0.7)
     columns = {"time": t, "v(if_p)": 0.6 + half, "v(if_n)": 0.6 - half}
     columns["i(vsupply)"] = current * (1 + 0.1 * np.sin(2 * np.pi * 40e6 * t))
+    if state is None:
+        state = [(0, 0), (edge - 50e-12, 0), (edge + 50e-12, 1.2)]
+    corners, levels = zip(*state)
+    columns["v(gain_state)"] = np.interp(t, corners, levels)
     write_wrdata(folder / "gain.dat", columns)
 
 
@@ -296,10 +329,22 @@ def test_post_gain(tmp_path):
     assert figures["cg_hg_db"] == pytest.approx(20, abs=0.05)
     assert figures["cg_lg_db"] == pytest.approx(10, abs=0.05)
     assert figures["gain_step_db"] == pytest.approx(10, abs=0.05)
+    assert figures["lg_edge_ns"] == pytest.approx(132, abs=0.1)
     assert figures["power_hg_mw"] == pytest.approx(12, rel=1e-3)
     assert figures["if_amplitude_hg_mv"] == pytest.approx(14.142, rel=5e-3)
     assert figures["if_freq_mhz"] == pytest.approx(40, abs=1)
     assert figures["p_in_amplitude_mv"] == pytest.approx(1.4142, rel=1e-3)
+
+
+@pytest.mark.parametrize("edge", [105e-9, 142e-9])
+def test_post_gain_window_follows_edge(tmp_path, edge):
+    # A window fixed at 125 ns would hold high gain or the burst in one of these
+    make_gain(tmp_path, gain_hg=18, gain_lg=9, edge=edge)
+    code, figures, stderr = run_post("gain", tmp_path, SIGNOFF_VDD="1.2")
+    assert code == 0, stderr
+    assert figures["lg_edge_ns"] == pytest.approx(edge * 1e9, abs=0.1)
+    assert figures["cg_lg_db"] == pytest.approx(9, abs=0.05)
+    assert figures["gain_step_db"] == pytest.approx(9, abs=0.05)
 
 
 def test_post_gain_reads_signoff_dir(tmp_path):
@@ -317,7 +362,7 @@ def test_post_gain_missing_and_garbled(tmp_path):
 
     make_gain(tmp_path)
     with open(tmp_path / "gain.dat", "a") as data:
-        data.write(" 2.01e-07 0.6\n")
+        data.write(" 2.36e-07 0.6\n")
     assert_failed(*run_post("gain", tmp_path, SIGNOFF_VDD="1.2"), "cg_hg_db", "cg_lg_db")
 
     make_gain(tmp_path)
@@ -326,6 +371,35 @@ def test_post_gain_missing_and_garbled(tmp_path):
     code, figures, stderr = run_post("gain", tmp_path, SIGNOFF_VDD="1.2")
     assert_failed(code, figures, stderr)
     assert not figures and "t_hg_start" in stderr
+
+
+@pytest.mark.parametrize("state, message", [
+    ([(0, 0), (1e-6, 0)], "no edge"),
+    ([(0, 0), (131.9e-9, 0), (132e-9, 1.2), (150e-9, 1.2), (150.1e-9, 0), (160e-9, 0), (160.1e-9, 1.2)], "3 edges"),
+    ([(0, 1.2), (131.9e-9, 1.2), (132e-9, 0)], "falls"),
+    ([(0, 0), (59.9e-9, 0), (60e-9, 1.2)], "inside the high-gain window"),
+])
+def test_post_gain_bad_state(tmp_path, state, message):
+    make_gain(tmp_path, state=state)
+    code, figures, stderr = run_post("gain", tmp_path, SIGNOFF_VDD="1.2")
+    assert_failed(code, figures, stderr, "cg_lg_db", "gain_step_db")
+    assert figures["cg_hg_db"] == pytest.approx(20, abs=0.05)
+    assert message in stderr
+
+
+def test_post_gain_short_or_without_state(tmp_path):
+    # The window ends 100 ns after the edge
+    make_gain(tmp_path, end=231e-9)
+    code, figures, stderr = run_post("gain", tmp_path, SIGNOFF_VDD="1.2")
+    assert_failed(code, figures, stderr, "cg_lg_db")
+    assert "ends after the data" in stderr
+
+    make_gain(tmp_path)
+    vectors = datafile.read_wrdata(tmp_path / "gain.dat")
+    write_wrdata(tmp_path / "gain.dat", {name: values for name, values in vectors.items() if name != "v(gain_state)"})
+    code, figures, stderr = run_post("gain", tmp_path, SIGNOFF_VDD="1.2")
+    assert_failed(code, figures, stderr, "cg_hg_db", "cg_lg_db")
+    assert "v(gain_state)" in stderr
 
 
 # Post commands: compression
@@ -489,28 +563,59 @@ def test_post_detector_failures(tmp_path):
     assert_failed(*run_post("detector", tmp_path), "attack_dbm")
 
 
-def make_hysteresis(folder, invert=False):
-    # Up 40 dB per us to -10 dBm at 1 us, then down again. cmp rises at -30 dBm and falls at -34.5 dBm
-    write_settings(folder / "hysteresis.txt", t_start=100e-9, t_turn=1e-6, threshold=0.6)
+def make_hysteresis(folder, invert=False, edge=1.03e-6, state=None):
+    """Up 40 dB per us to -10 dBm at 1 us, then down again. cmp rises at -30 dBm and falls at -34.5 dBm, and
+    dips for 10 ns just after the gain_state edge while the detector settles."""
+    write_settings(folder / "hysteresis.txt", t_start=100e-9, t_settle=25e-9, threshold=0.6)
     power = np.where(RAMP_T < 1e-6, -50 + 40 * RAMP_T / 1e-6, -10 - 40 * (RAMP_T - 1e-6) / 1e-6)
-    level = np.interp(RAMP_T, [0, 499e-9, 501e-9, 1611.5e-9, 1613.5e-9], [0, 0, 1.2, 1.2, 0])
-    write_wrdata(folder / "hysteresis.dat",
-                 {"time": RAMP_T, "v(xdut.cmp)": 1.2 - level if invert else level, "v(p_dbm)": power})
+    corners = [0, 499e-9, 501e-9, edge + 2e-9, edge + 3e-9, edge + 12e-9, edge + 13e-9, 1611.5e-9, 1613.5e-9]
+    level = np.interp(RAMP_T, corners, [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0])
+    if state is None:
+        state = [(0, 0), (edge - 50e-12, 0), (edge + 50e-12, 1.2)]
+    columns = {"time": RAMP_T, "v(xdut.cmp)": 1.2 - level if invert else level, "v(p_dbm)": power,
+               "v(gain_state)": np.interp(RAMP_T, *zip(*state))}
+    write_wrdata(folder / "hysteresis.dat", columns)
 
 
-def test_post_hysteresis(tmp_path):
-    make_hysteresis(tmp_path)
+@pytest.mark.parametrize("edge", [1.03e-6, 1.2e-6])
+def test_post_hysteresis(tmp_path, edge):
+    make_hysteresis(tmp_path, edge=edge)
     code, figures, stderr = run_post("hysteresis", tmp_path)
     assert code == 0, stderr
+    assert figures["lg_edge_ns"] == pytest.approx(edge * 1e9, abs=0.1)
     assert figures["attack_dbm"] == pytest.approx(-30, abs=1e-6)
     assert figures["release_dbm"] == pytest.approx(-34.5, abs=1e-6)
     assert figures["release_below_attack_db"] == pytest.approx(4.5, abs=1e-6)
 
 
 def test_post_hysteresis_wrong_polarity(tmp_path):
-    # An active-low cmp only rises on the falling ramp, after t_turn
+    # An active-low cmp only rises on the falling ramp, after the edge
     make_hysteresis(tmp_path, invert=True)
     assert_failed(*run_post("hysteresis", tmp_path), "attack_dbm", "release_below_attack_db")
+
+
+@pytest.mark.parametrize("state, message", [
+    ([(0, 0), (2e-6, 0)], "no edge"),
+    ([(0, 0), (1.03e-6, 0), (1.031e-6, 1.2), (1.3e-6, 1.2), (1.301e-6, 0)], "2 edges"),
+    ([(0, 1.2), (1.03e-6, 1.2), (1.031e-6, 0)], "falls"),
+])
+def test_post_hysteresis_bad_state(tmp_path, state, message):
+    make_hysteresis(tmp_path, state=state)
+    code, figures, stderr = run_post("hysteresis", tmp_path)
+    assert_failed(code, figures, stderr, "attack_dbm", "release_dbm")
+    assert message in stderr
+
+
+def test_post_hysteresis_edge_before_attack_or_missing(tmp_path):
+    make_hysteresis(tmp_path, edge=400e-9)
+    assert_failed(*run_post("hysteresis", tmp_path), "attack_dbm")
+
+    make_hysteresis(tmp_path)
+    vectors = datafile.read_wrdata(tmp_path / "hysteresis.dat")
+    write_wrdata(tmp_path / "hysteresis.dat", {name: values for name, values in vectors.items() if name != "v(gain_state)"})
+    code, figures, stderr = run_post("hysteresis", tmp_path)
+    assert_failed(code, figures, stderr, "attack_dbm")
+    assert "v(gain_state)" in stderr
 
 
 def make_adapt(folder, corners_s, levels, with_envelope=False):

@@ -14,15 +14,21 @@ sys.path.insert(0, str(ROOT))
 from measure import datafile, post_stress  # noqa: E402
 from postrun import assert_failed, run_post, write_wrdata  # noqa: E402
 
-FIGURES = ("vmax_v", "vgs_max_v", "vgd_max_v", "vds_max_v")
+FIGURES = ("vmax_v", "vgs_max_v", "vgd_max_v", "vgb_max_v", "vds_max_v", "forward_bias_v")
+WELL = "xdut.xflat.w_n120_340#"
 
-# Device order of the case netlist, with the nets that ngspice names after flattening it
+# Device order of the case netlist, with the nets that ngspice names after flattening it.
+# xflat is written as Magic extracts a cell: flat, devices numbered, its own well net.
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 CASE_DEVICES = [
-    ("xdut.xtop", {"d": "xdut.mid", "g": "in", "s": "vdd", "b": "vdd"}),
-    ("xdut.xinv.xp", {"d": "out", "g": "in", "s": "vdd", "b": "vdd"}),
-    ("xdut.xinv.xn", {"d": "out", "g": "in", "s": "0", "b": "0"}),
-    ("xdut.xinv.xbuf.xlast", {"d": "xdut.xinv.z", "g": "out", "s": "0", "b": "0"}),
-    ("xdut.xbot", {"d": "xdut.mid", "g": "bias", "s": "0", "b": "0"}),
+    ("xdut.xtop", PMOS, {"d": "xdut.mid", "g": "in", "s": "vdd", "b": "vdd"}),
+    ("xdut.xinv.xp", PMOS, {"d": "out", "g": "in", "s": "vdd", "b": "vdd"}),
+    ("xdut.xinv.xn", NMOS, {"d": "out", "g": "in", "s": "0", "b": "0"}),
+    ("xdut.xinv.xbuf.xlast", NMOS, {"d": "xdut.xinv.z", "g": "out", "s": "0", "b": "0"}),
+    ("xdut.xbot", NMOS, {"d": "xdut.mid", "g": "bias", "s": "0", "b": "0"}),
+    ("xdut.xflat.x0", PMOS, {"d": "xdut.xflat.x1_n", "g": "in", "s": "vdd", "b": WELL}),
+    ("xdut.xflat.x1", NMOS, {"d": "xdut.xflat.x1_n", "g": "in", "s": "0", "b": "0"}),
+    ("xdut.xflat.x2", NMOS, {"d": "out", "g": "xdut.xflat.x1_n", "s": "0", "b": "0"}),
 ]
 
 
@@ -37,12 +43,12 @@ def assert_no_figure(code, figures, stderr):
     assert not figures
 
 
-def make_stress(folder, mid, t_start=10e-9, drop=(), wrap=False):
+def make_stress(folder, mid, well=1.2, t_start=10e-9, drop=(), wrap=False):
     """The case netlist with node waveforms whose extremes are known by hand.
 
-    From t_start on, in = 0.6 + 0.5 sin, out = 0.6 - 0.55 sin, vdd = 1.2, bias = 0.5, xdut.xinv.z = 0.2
-    and xdut.mid is held at mid. Before 10 ns vdd sits at 2.5 V, which only a window that starts
-    too early can see.
+    From t_start on, in = 0.6 + 0.5 sin, out = 0.6 - 0.55 sin, xdut.xflat.x1_n = 0.6 - 0.5 sin,
+    vdd = 1.2, bias = 0.5 and xdut.xinv.z = 0.2, while xdut.mid and the flat cell's well are held
+    at mid and well. Before 10 ns vdd sits at 2.5 V, which only a window that starts too early can see.
     """
     for name in ("run.sp", "cells.spice"):
         shutil.copy(CASE / name, folder / name)
@@ -58,10 +64,23 @@ def make_stress(folder, mid, t_start=10e-9, drop=(), wrap=False):
         "vdd": np.where(t < 10e-9, 2.5, 1.2),
         "xdut.mid": np.full_like(t, mid),
         "xdut.xinv.z": np.full_like(t, 0.2),
+        "xdut.xflat.x1_n": 0.6 - 0.5 * sine,
+        WELL: np.full_like(t, well),
     }
     columns = {"time": t}
     columns.update({f"v({name})" if wrap else name: values for name, values in nodes.items() if name not in drop})
     write_wrdata(folder / "stress.dat", columns)
+
+    # write_wrdata pads names to 16 characters, so longer flattened names need the blank that ngspice leaves
+    path = folder / "stress.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([" " + " ".join(columns), *lines[1:]]) + "\n")
+
+
+def report_lines(stderr):
+    oxide = next(line for line in stderr.splitlines() if line.startswith("worst oxide"))
+    junction = next(line for line in stderr.splitlines() if line.startswith("largest forward"))
+    return oxide, junction
 
 
 # Netlist
@@ -74,28 +93,43 @@ def test_flattened_names_follow_global_nodes(tmp_path):
     make_stress(tmp_path, 0.0)
     with open(tmp_path / "cells.spice", "a") as cells:
         cells.write(".global z\n")
-    devices = dict(post_stress.lv_devices(tmp_path / "run.sp"))
+    devices = {name: nets for name, _, nets in post_stress.lv_devices(tmp_path / "run.sp")}
     assert devices["xdut.xinv.xbuf.xlast"]["d"] == "z"
 
 
 # Figures
 
-# mid = -0.15 V: xtop (first) sees |vds| = 1.2 + 0.15 and |vgd| = 1.1 + 0.15, xbot (last) 0.65 at most.
-# mid = 1.28 V: xbot (last) sees |vds| = 1.28, xtop (first) |vgd| = 1.28 - 0.1 = 1.18 at most.
-# |vgs| is 1.15 in both, from out on the gate of xlast.
-@pytest.mark.parametrize("mid, expected, worst, other", [
-    (-0.15, {"vmax_v": 1.35, "vgs_max_v": 1.15, "vgd_max_v": 1.25, "vds_max_v": 1.35}, "xdut.xtop", "xdut.xbot"),
-    (1.28, {"vmax_v": 1.28, "vgs_max_v": 1.15, "vgd_max_v": 1.18, "vds_max_v": 1.28}, "xdut.xbot", "xdut.xtop"),
+# mid = -0.15: xtop (first) sees |vds| = 1.2 + 0.15 and |vgd| = 1.1 + 0.15, xbot (fifth) 0.65 at most,
+# and xbot's drain sits 0.15 V under its bulk.
+# mid = 1.28: xbot sees |vds| = 1.28, xtop |vgd| = 1.28 - 0.1 = 1.18 and a drain 0.08 V over its well.
+# well = 1.45: the flat PMOS x0 (sixth) sees |vgb| = 1.45 - 0.1, over xlast's 1.15 from out on its gate.
+# well = 0.95 with mid = -0.15: x0's source is 1.2 - 0.95 = 0.25 V over its well, more than xbot's 0.15.
+# well = 1.1 with mid = -0.3: xbot's drain, 0.3 V under its bulk, beats x0's source at 0.1 V.
+# |vgs| is 1.15 throughout, from out on the gate of xlast, and a source tied to its bulk gives 0 V.
+@pytest.mark.parametrize("mid, well, expected, worst, other, junction", [
+    (-0.15, 1.2, {"vmax_v": 1.35, "vgs_max_v": 1.15, "vgd_max_v": 1.25, "vgb_max_v": 1.15, "vds_max_v": 1.35,
+                  "forward_bias_v": 0.15}, "xdut.xtop", "xdut.xbot", "xdut.xbot (d xdut.mid, b 0), drain"),
+    (1.28, 1.2, {"vmax_v": 1.28, "vgs_max_v": 1.15, "vgd_max_v": 1.18, "vgb_max_v": 1.15, "vds_max_v": 1.28,
+                 "forward_bias_v": 0.08}, "xdut.xbot", "xdut.xtop", "xdut.xtop (d xdut.mid, b vdd), drain"),
+    (0.6, 1.45, {"vmax_v": 1.35, "vgs_max_v": 1.15, "vgd_max_v": 1.05, "vgb_max_v": 1.35, "vds_max_v": 1.15,
+                 "forward_bias_v": 0.0}, "xdut.xflat.x0", "xdut.xinv.xbuf.xlast", "xdut.xtop (s vdd, b vdd), source"),
+    (-0.15, 0.95, {"vmax_v": 1.35, "vgs_max_v": 1.15, "vgd_max_v": 1.25, "vgb_max_v": 1.15, "vds_max_v": 1.35,
+                   "forward_bias_v": 0.25}, "xdut.xtop", "xdut.xbot", f"xdut.xflat.x0 (s vdd, b {WELL}), source"),
+    (-0.3, 1.1, {"vmax_v": 1.5, "vgs_max_v": 1.15, "vgd_max_v": 1.4, "vgb_max_v": 1.15, "vds_max_v": 1.5,
+                 "forward_bias_v": 0.3}, "xdut.xtop", "xdut.xbot", "xdut.xbot (d xdut.mid, b 0), drain"),
 ])
-def test_post_stress(tmp_path, mid, expected, worst, other):
-    make_stress(tmp_path, mid)
+def test_post_stress(tmp_path, mid, well, expected, worst, other, junction):
+    make_stress(tmp_path, mid, well)
     code, figures, stderr = run_stress(tmp_path)
     assert code == 0, stderr
     assert list(figures) == list(FIGURES)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
-    assert f"{worst}," in stderr and f"{other}," not in stderr
-    assert "5 lv devices" in stderr
+
+    oxide, forward = report_lines(stderr)
+    assert f"{worst} (" in oxide and f"{other} (" not in oxide
+    assert "of 8 lv devices" in oxide
+    assert junction in forward
 
 
 def test_post_stress_window(tmp_path):
@@ -104,6 +138,8 @@ def test_post_stress_window(tmp_path):
     code, figures, stderr = run_stress(tmp_path)
     assert code == 0, stderr
     assert figures["vmax_v"] == pytest.approx(2.65, abs=1e-6)
+    # and x0's source is 2.5 - 1.2 over its well
+    assert figures["forward_bias_v"] == pytest.approx(1.3, abs=1e-6)
 
     make_stress(tmp_path, -0.15, t_start=40e-9)
     assert_no_figure(*run_stress(tmp_path))
@@ -114,15 +150,20 @@ def test_post_stress_reads_signoff_dir(tmp_path):
     code, figures, stderr = run_stress(SIGNOFF_DIR=str(tmp_path))
     assert code == 0, stderr
     assert figures["vmax_v"] == pytest.approx(1.28, abs=1e-6)
+    assert figures["forward_bias_v"] == pytest.approx(0.08, abs=1e-6)
 
 
 # Failures
 
-def test_post_stress_missing_net(tmp_path):
-    make_stress(tmp_path, -0.15, drop=("xdut.xinv.z",))
+@pytest.mark.parametrize("node, device", [
+    ("xdut.xinv.z", "xdut.xinv.xbuf.xlast's d"),
+    (WELL, "xdut.xflat.x0's b"),
+])
+def test_post_stress_missing_net(tmp_path, node, device):
+    make_stress(tmp_path, -0.15, drop=(node,))
     code, figures, stderr = run_stress(tmp_path)
     assert_no_figure(code, figures, stderr)
-    assert "xdut.xinv.z" in stderr and "xdut.xinv.xbuf.xlast" in stderr
+    assert f"{device} {node}" in stderr
 
 
 @pytest.mark.parametrize("name", ["stress.dat", "stress.txt", "run.sp", "cells.spice"])
@@ -139,7 +180,10 @@ def test_post_stress_missing_file(tmp_path, name):
     ("stress.dat", "\n  1.00000000e-08 ", "\n  1.00000000e-08 1.2 ", "line 1002"),
     ("stress.txt", "t_start = ", "t_start ", "not a name"),
     ("cells.spice", "xn y a vss vss sg13_lv_nmos", "xn y a vss sg13_lv_nmos", "3 nodes"),
+    ("cells.spice", "X0 x1_n a vdd w_n120_340# sg13_lv_pmos", "X0 x1_n a vdd sg13_lv_pmos", "3 nodes"),
     ("cells.spice", "xbuf y z vdd vss buffer", "xbuf y z vdd buffer", "3 nodes where buffer has 4"),
+    ("cells.spice", "xbuf y z vdd vss buffer", "xbuf y z vdd vss bufer", "bufer, which is neither"),
+    ("run.sp", "xflat in out vdd vss flat", "xflat in out vdd vss flat_cell", "flat_cell, which is neither"),
     ("cells.spice", ".ends buffer", "", "no .ends"),
     ("cells.spice", "* inverter", ".ends", "no .subckt open"),
     ("cells.spice", "* The cells of bench stress", "+ l=1u", "continuation"),

@@ -12,6 +12,7 @@ XTop mid in vdd vdd SG13_LV_PMOS w = {2 * w}
 xinv in out vdd vss inverter ; the inverter drives a buffer inside it
 xbot mid bias vss gnd sg13_lv_nmos
 + w=1u l=0.13u $ tail
+xflat in out vdd vss flat
 .ENDS pair
 
 xdut in out bias vdd 0 pair w=2u

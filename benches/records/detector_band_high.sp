@@ -1,59 +1,0 @@
-dubalmix detector_band_high: attack threshold at 5.85 GHz in code 0, rising ramp, forced high gain
-.include "$ROOT/spice/coil.spice"
-.include "$ROOT/spice/lna.spice"
-.include "$ROOT/spice/mixer.spice"
-.include "$ROOT/spice/channel.spice"
-.include "$ROOT/spice/agc_ctrl_cosim.spice"
-.include "$ROOT/spice/dubalmix.spice"
-
-xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
-
-vsupply vdd 0 {vdd}
-iiref vdd iref 50u
-
-* ramp from -35 dBm at 20 ns to -26.6 dBm at 260 ns, 0.35 dB each 10 ns clock
-bpower p_dbm 0 v = time < 20n ? -35 : -35 + 3.5e7 * (time - 20n)
-brf_p src_p 0 v = sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * 5.85e9 * time)
-brf_n src_n 0 v = -sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * 5.85e9 * time)
-rrf_p src_p rf_p 50
-rrf_n src_n rf_n 50
-cpad_p rf_p 0 80f
-cpad_n rf_n 0 80f
-
-vlo_p lsrc_p 0 dc 0 sin(0 0.2 5.81e9)
-vlo_n lsrc_n 0 dc 0 sin(0 -0.2 5.81e9)
-rlo_p lsrc_p lo_p 50
-rlo_n lsrc_n lo_n 50
-cif_p if_p 0 1p
-cif_n if_n 0 1p
-rif if_p if_n 10k
-
-vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-rclk csrc clk 50
-vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
-vband0 band0 0 0
-vband1 band1 0 0
-vmode0 mode0 0 {vdd}
-vmode1 mode1 0 0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(xdut.cmp) v(p_dbm) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids]
-tran 2p 260n 0 4p
-
-* bias before the signal settles, to compare across benches
-meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n
-meas tran quad_current avg @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=15n to=20n
-meas tran cg_current avg @n.xdut.xchannel.xlna.xcore.xcg_p.nsg13_lv_nmos[ids] from=15n to=20n
-let quad_ma = quad_current * 1000
-let cg_ma = cg_current * 1000
-echo quad_current_ma = $&quad_ma
-echo cg_current_ma = $&cg_ma
-let threshold = v(vdd)[0] / 2
-wrdata detector.dat v(xdut.cmp) v(p_dbm)
-echo "t_start = 25e-9" > detector.txt
-echo "threshold = $&threshold" >> detector.txt
-.endc
-.end
