@@ -31,7 +31,7 @@ devices: build gds
 # whole channel at typical: -50 dBm at 5.54 GHz against a 5.50 GHz LO
 typical: build gds
 	@echo "make typical: the gain bench at tt with the extracted core, about 5 CPU minutes"
-	$(SIGNOFF) sim $(CONFIG) gain --corner tt --samples 0 --out build/typical | tee build/typical.log
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --at edge=0 --samples 0 --out build/typical | tee build/typical.log
 	@$(PYTHON) -m measure.summary build/typical.log cg_hg_db if_freq_mhz
 
 # every bench at every corner, then the records that CI leaves out
@@ -39,7 +39,7 @@ corners: build gds
 	@echo "make corners: every bench at four corners, then the records; about 6 CPU hours"
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners | tee build/corners.log
 	$(SIGNOFF) sim $(RECORDS) detector hysteresis --corner $(CORNERS) --at edge=1,2 --samples 0 -j $(JOBS) --out build/records_edges | tee build/records_edges.log
-	$(SIGNOFF) sim $(RECORDS) gain --corner $(CORNERS) --at lo_amp=0.1416,0.2825 --samples 0 -j $(JOBS) --out build/records_lo | tee build/records_lo.log
+	$(SIGNOFF) sim $(RECORDS) lo_level --corner $(CORNERS) --at lo_amp=0.1416,0.2825 --samples 0 -j $(JOBS) --out build/records_lo | tee build/records_lo.log
 	$(SIGNOFF) sim $(RECORDS) hysteresis comparator_offset --corner tt --samples 30 -j $(JOBS) --out build/records_mismatch | tee build/records_mismatch.log
 	$(SIGNOFF) sim $(RECORDS) rppd_noise --corner $(CORNERS) -j $(JOBS) --out build/records_rppd | tee build/records_rppd.log
 	$(SIGNOFF) sim $(CROSSINGS) noise s11 stability gain detector --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
@@ -57,7 +57,8 @@ layout: build gds
 	@status=0; for cell in $(LAYOUT_CELLS); do \
 		$(SIGNOFF) run signoff/$$cell.toml || status=1; \
 	done; \
-	$(SIGNOFF) sim $(CONFIG) gain noise s11 --corner tt -j 3 --out build/layout_channel | tee build/layout_channel.log || status=1; \
+	$(SIGNOFF) sim $(CONFIG) gain --corner tt --at edge=0 --samples 0 --out build/layout_channel | tee build/layout_channel.log || status=1; \
+	$(SIGNOFF) sim $(CONFIG) noise s11 --corner tt -j 2 --out build/layout_channel_ac | tee build/layout_channel_ac.log || status=1; \
 	exit $$status
 
 model:

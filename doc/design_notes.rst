@@ -312,20 +312,20 @@ Doubling the tail mirrors to 300 um, to keep them saturated at 0.13 V, raised
 the gain by 3 dB and pulled the high-gain P1dB down by 2.6 dB. The tails' drain
 capacitance (about 300 fF a side) shunts the Gm sources at 5.5 GHz and so
 bypasses the differential degeneration, and a change of the degeneration
-resistors from 260 to 460 ohm moved the gain by only 0.15 dB. The tails are
-back at 150 um, near the edge of saturation, where the reference under the Gm
-replica sees the same drain level and keeps their current.
+resistors from 260 to 460 ohm then moved the gain by only 0.15 dB.
 
 Input P1dB at ss_hot after the gain came back
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the Gm pair out of triode the channel gained 1.5 to 3 dB, and the
-high-gain P1dB fell to -25.9 dBm at tt. Probing the chain at -24 dBm at ss_hot
-showed the LNA within 0.2 dB and the mixer 0.9 dB compressed: the quad's drain
-dips to 0.55 V with the IF swing while its source rides to 0.54 V on the LO
-peaks, so the quad enters triode at 1.08 V. The Gm coupling cap went from
-700 fF to 270 fF, a divider against the Gm gates, which takes the drive down
-without moving the tank.
+high-gain P1dB fell to -24.0 dBm at ss_hot. A smaller Gm coupling cap and
+smaller mixer loads each moved the compression at -24 dBm by less than 0.1 dB
+(probes of the chain at ss_hot), because the Gm pair itself compresses: with
+its sources held at RF by the tails' capacitance it swings from 0.21 to
+1.29 mA around 0.75 mA. The tails are now 75 um at L = 0.25 um, which halves
+their drain capacitance, with 2 x 200 ohm of degeneration, so the
+degeneration works at 5.5 GHz. That cost 0.8 dB of gain and gave 1.5 dB of
+P1dB at ss_hot (-22.5 dBm). The Gm coupling cap stays at 270 fF.
 
 Band edges at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -361,8 +361,23 @@ its gate to drain stays within the limit at the tank's peak in low gain.
 Stability sweep with no inner minimum
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The least mu sat at the 20 GHz end of the sweep. Sweeping to 100 GHz shows mu
-falling steadily toward 1 (1.022 at 20 GHz, 1.011 at 50 GHz, 1.006 at 100 GHz at
-tt in code 0), with the tank port's |S22| rising toward 1 as both ports become
-reactive. There is no minimum inside any sweep. The bench sweeps to 100 GHz and
-prints where its least value lies.
+The least mu sat at the 20 GHz end of the sweep. Sweeping the schematic to
+100 GHz showed mu falling steadily toward 1 (1.022 at 20 GHz, 1.011 at 50 GHz,
+1.006 at 100 GHz at tt in code 0), with the tank port's |S22| rising toward 1
+as both ports become reactive, so there was no minimum inside any sweep. The
+extracted core adds coupling between the ports, and its mu has a minimum near
+40 to 70 GHz at every corner, 1.0025 at ss_cold being the least. The bench
+sweeps to 100 GHz and prints where its least value lies.
+
+Transients stopped at clock edges on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the extracted core, transients stopped with "timestep too small" at a
+clock edge (12 ns or 37 ns) in some p1db runs at every corner and in one
+band-edge gain run, while the same decks on the schematic ran. The trouble
+was reported on a source's branch current. The simulator option rshunt=1e12
+alone (1 Tohm from every node to ground) and gmin=1e-11 each still left some
+runs stopped. With rshunt=1e12, abstol=1e-10 and chgtol=1e-15 every p1db run
+at the four corners finished. A -24 dBm p1db run at tt gave the same IF peak
+(0.75018 V) with and without rshunt, and the noise figure at tt is the same
+to five digits (3.0555 dB).

@@ -142,23 +142,31 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
        damping rppd, which lowers the loaded Q from 8 to about 6.
      - Rows of the project's own run the gain bench at 5.15 GHz in code 3 and
        5.85 GHz in code 0 at every corner (``conv_gain_band_edges``,
-       ``gain_step_band_edges``). Results: see the README's table.
+       ``gain_step_band_edges``): gain 15.60 to 19.75 dB (least at 5.85 GHz
+       at ss_hot) and step 10.15 to 10.46 dB at both edges and four corners
+       (gain bench on this landing, final simulator options).
    * - R13
      - 3 dB less LO cost 2.3 dB of gain at ss_hot.
      - high
      - The Gm pair was in triode at ss_hot, and the quad sources ride up with
        the LO, so the gain followed the LO. The Gm source level went from
        0.18 to 0.13 V, the quad to 64 um, the LO coupling to 1.8 pF.
-     - LO record under ``make corners`` (the Records page). The gain moves by
-       at most 1 dB for the LO 3 dB over nominal at every corner, but still
-       by more than 1 dB for the LO 3 dB under at ss_hot. Open.
+     - LO record under ``make corners`` (the Records page). At ss_hot on this
+       landing the gain moves by -1.16 dB for the LO 3 dB under and -0.02 dB
+       for 3 dB over, so the 1 dB aim is still missed there. The other
+       corners of the record were not run on this landing. Open.
    * - R14
      - Hysteresis 6.48 dB at ss_hot, 6.12 dB at ss_cold, and over 6 dB in 5
        of 30 mismatch samples.
      - high
-     - See the detector's entry in the design notes.
-     - hysteresis row at every corner in CI, and the 30-sample record under
-       ``make corners``.
+     - The detector's first stage is stepped by steering a pair's current
+       between a straight and a crossed pair (a ratio of widths), its
+       rectifier is AC-coupled and biased with the replica, so the third
+       stage's offset drops out, and the replica is split evenly about that
+       level by equal offset legs.
+     - hysteresis row at every corner: 4.22 to 4.70 dB, and the attack at
+       -31.42 to -29.63 dBm (detector and hysteresis benches on this landing).
+       The 30-sample record runs under ``make corners``.
    * - R15
      - 1.374 V in the comparator at ff_cold, 1.321 and 1.323 V in the LNA and
        detector inverters, and a forward-biased n-well junction under the
@@ -168,7 +176,10 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
        largest forward junction bias as a figure of its own. The shunt switch
        is gone. Internal gate drivers in the LNA, bank and detector swing
        between inner rails, and the comparator runs from a local 0.95 vdd rail.
-     - stress and forward_bias rows at ff_cold.
+     - stress and forward_bias rows at ff_cold on this landing: forward bias
+       0.070 V (met), oxide and drain-source 1.347 V in the tank cascodes'
+       Vds (open). Every other device stays within 1.30 V, apart from gates
+       driven straight from a pin, at exactly 1.32 V.
    * - R16
      - CG current 17% low at the ss corners.
      - medium
@@ -181,19 +192,24 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
      - mu's minimum sat at 20 GHz, the end of the sweep.
      - medium
      - The sweep runs to 100 GHz and the bench prints where mu is least.
-     - stability row at every corner. On the schematic mu falls steadily
-       toward 1 as both ports become reactive, with no minimum inside any
-       sweep. On the extracted core it has a minimum inside the sweep at three
-       corners (26.6 GHz at ss_cold, 33.5 GHz at ff_cold, 42.2 GHz at tt),
-       and at 100 GHz at ss_hot.
+     - stability row at every corner. On the schematic mu fell steadily
+       toward 1 as both ports became reactive, with no minimum inside any
+       sweep. On the extracted core it has a minimum inside the sweep at every
+       corner: 1.0042 at 56 GHz (tt), 1.0042 at 67 GHz (ss_hot), 1.0025 at
+       42 GHz (ss_cold) and 1.0040 at 53 GHz (ff_cold), with the least at
+       ss_cold_high among the crossings (1.0013 at 40 GHz, the Records page).
+       The margin over 1 is small at every corner.
    * - R18
      - Margins too thin to survive the drawn core.
      - medium
      - Gain, step and S11 were given margin. The high-gain P1dB and the
        gain at the code edges at ss_hot trade against each other, because
        the mixer's Gm pair compresses first.
-     - The rows on the extracted core (README). The P1dB margin at ss_hot and
-       the gain margin at 5.15 GHz at ff_cold stay under 1 dB.
+     - The rows on the extracted core (README): high-gain P1dB -23.21 dBm at
+       ss_cold (0.79 dB of margin), low-gain P1dB -12.84 dBm at tt (1.16 dB),
+       NF 4.01 dB at ss_hot (0.99 dB), gain 16.08 dB at ss_hot and
+       15.60 dB at 5.85 GHz at ss_hot. The high-gain P1dB margin stays under
+       1 dB. Open.
    * - R19
      - rppd noise in .noise unchecked.
      - low
@@ -215,13 +231,16 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
      - high
      - Detector and hysteresis ramps narrowed around the thresholds at the same
        rate. CI prints its CPU time.
-     - The README records CI's CPU time beside one gain run at tt.
+     - CI prints its CPU time. One gain run at tt took 306 s of CPU beside a
+       CI run. A whole CI run did not finish on this landing, so the ratio is
+       not recorded yet. Open.
    * - R22
      - Gain step and hysteresis did not track.
      - high
      - The LNA step is a width ratio; the detector's switched step is matched
        to it.
-     - Hysteresis at both band edges under ``make corners``.
+     - Hysteresis 4.22 to 4.70 dB at 5.54 GHz over the corners. The band
+       edges run under ``make corners`` and were not run on this landing.
    * - R23
      - The planted LNA fault edits a block that is now drawn.
      - medium
