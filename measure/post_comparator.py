@@ -2,15 +2,12 @@
 
 import sys
 
-from measure import datafile, signal
+from measure import datafile
+from measure.post_detector import rising_ramp_threshold
 
 
 def measure(folder):
-    settings = datafile.read_settings(folder / "comparator.txt", ("t_start", "threshold"))
-    vectors = datafile.read_wrdata(folder / "comparator.dat", ("v(out)", "v(vin_mv)"))
-    yield "offset_mv", signal.ramp_threshold(
-        vectors.scale, vectors["v(out)"], vectors["v(vin_mv)"], rising=True,
-        threshold=settings["threshold"], t_after=settings["t_start"])
+    yield "offset_mv", rising_ramp_threshold(folder, "comparator", "v(out)", "v(vin_mv)")
 
 
 if __name__ == "__main__":
