@@ -41,6 +41,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(gain_state) v(xdut.cmp) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xdut.xchannel.xlna.xlt_p.l1[i]
+* A relative tolerance of 1e-3 for this transient, as in the detector bench, halves its CPU time;
+* the design review (R21) gives the figures read with both tolerances.
+option reltol=1e-3
 tran 2p 250n 0 4p
 
 * bias before the signal settles, to compare across benches

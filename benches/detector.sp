@@ -11,11 +11,16 @@ dubalmix detector: attack threshold on a rising ramp of 0.35 dB a clock, forced 
 .param f_rf={edge == 1 ? 5.15e9 : edge == 2 ? 5.85e9 : 5.54e9}
 .param f_lo={f_rf - 40e6}
 
-* ramp from -34 dBm at 20 ns to the attack limit of -27 dBm at 220 ns
-* The run ends with the ramp, so an attack above the limit finds no crossing and fails.
-* The band edges, which are records, ramp on to -25 dBm.
-.param p_end={edge == 0 ? -27 : -25}
-.csparam t_stop={20e-9 + (p_end + 34) / 3.5e7}
+* ramp at 0.35 dB a clock from p_start at 20 ns to p_end
+* At 5.54 GHz the ramp spans -33 to -28.5 dBm, inside the limits of -34 and -27 dBm and about the
+* attacks over the corners and mismatch (-32.1 to -29.7 dBm), which halves the run against the whole
+* range at the same rate. An attack outside the ramp fails: one under p_start has the comparator
+* high before t_start, so no rise is found, and one over p_end finds no crossing before the run
+* ends. The ramp can therefore fail an attack that the limits would pass, never the reverse.
+* The band edges, which are records, ramp from -34 to -25 dBm.
+.param p_start={edge == 0 ? -33 : -34}
+.param p_end={edge == 0 ? -28.5 : -25}
+.csparam t_stop={20e-9 + (p_end - p_start) / 3.5e7}
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
 
@@ -24,7 +29,7 @@ vsupply vdd 0 {vdd}
 iiref vdd iref 50u
 
 * antenna: 100 ohm differential, pad estimate 80 fF a side
-bpower p_dbm 0 v = time < 20n ? -34 : -34 + 3.5e7 * (time - 20n)
+bpower p_dbm 0 v = time < 20n ? {p_start} : {p_start} + 3.5e7 * (time - 20n)
 brf_p src_p 0 v = sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * {f_rf} * time)
 brf_n src_n 0 v = -sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * {f_rf} * time)
 rrf_p src_p rf_p 50
@@ -57,6 +62,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.cmp) v(p_dbm) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xdut.xchannel.xlna.xlt_p.l1[i]
+* A relative tolerance of 1e-3 for this transient, against 1e-4 for the gain, p1db and two-tone
+* benches, halves its CPU time. The attack is read at a comparator decision, so to one clock of
+* ramp (0.35 dB); the design review (R21) gives the attacks read with both tolerances.
+option reltol=1e-3
 tran 2p $&t_stop 0 4p
 
 * bias before the signal settles, to compare across benches

@@ -11,14 +11,17 @@ dubalmix hysteresis: attack on a rising ramp in high gain, release on a falling 
 .param f_rf={edge == 1 ? 5.15e9 : edge == 2 ? 5.85e9 : 5.54e9}
 .param f_lo={f_rf - 40e6}
 
-* ramp up from -33.5 dBm at 20 ns to p_top, then straight down to p_end, 0.35 dB each 10 ns clock
-* The range holds the attacks over the corners and mismatch, -32.5 to -29.5 dBm, and releases
-* down to 6 dB under the lowest attack. The band edges, which are records, span more.
+* ramp up from -33.5 dBm at 20 ns to p_top, then down from p_fall to p_end, 0.35 dB each 10 ns clock
+* The rising ramp holds the attacks over the corners and mismatch, -32.5 to -29.5 dBm. At the top
+* the input steps down to p_fall, so the falling ramp spans only the releases, from 2 dB over the
+* highest (-34.3 dBm at ss_hot) to 6 dB under the lowest attack, at the same rate through the
+* threshold. The band edges, which are records, span more.
 .param p_low=-33.5
 .param p_top={edge == 0 ? -28.5 : -27}
+.param p_fall={edge == 0 ? -32 : p_top}
 .param p_end={edge == 0 ? -39 : -39.5}
 .param t_top={20e-9 + (p_top - p_low) / 3.5e7}
-.csparam t_stop={t_top + (p_top - p_end) / 3.5e7}
+.csparam t_stop={t_top + (p_fall - p_end) / 3.5e7}
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
 
@@ -27,7 +30,7 @@ vsupply vdd 0 {vdd}
 iiref vdd iref 50u
 
 * antenna: 100 ohm differential, pad estimate 80 fF a side
-bpower p_dbm 0 v = time < 20n ? {p_low} : time < {t_top} ? {p_low} + 3.5e7 * (time - 20n) : {p_top} - 3.5e7 * (time - {t_top})
+bpower p_dbm 0 v = time < 20n ? {p_low} : time < {t_top} ? {p_low} + 3.5e7 * (time - 20n) : {p_fall} - 3.5e7 * (time - {t_top})
 brf_p src_p 0 v = sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * {f_rf} * time)
 brf_n src_n 0 v = -sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * {f_rf} * time)
 rrf_p src_p rf_p 50
@@ -65,6 +68,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.cmp) v(p_dbm) v(vdd) v(gain_state) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xdut.xchannel.xlna.xlt_p.l1[i]
+* A relative tolerance of 1e-3 for this transient, as in the detector bench, halves its CPU time;
+* the design review (R21) gives the figures read with both tolerances.
+option reltol=1e-3
 tran 2p $&t_stop 0 4p
 
 * bias before the signal settles, to compare across benches

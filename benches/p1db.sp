@@ -49,8 +49,11 @@ echo "state index p_in_dbm" > p1db.txt
 
 * Runs are named by the input power in dBm, less its sign. The save follows each reset,
 * which otherwise leaves device currents at zero.
+* Each state has a small-signal run, a run at the limit (-24 and -14 dBm), and two 3 dB steps
+* over it, so a compression point under the limit reads under it, and one between the limit
+* and the last run is interpolated across 3 dB.
 alterparam low_level = 0
-foreach power 40 28 25 24 21 18
+foreach power 40 24 21 18
   let emf = sqrt(0.2) * 10^(-$power / 20)
   alterparam amplitude = $&emf
   reset
@@ -71,7 +74,7 @@ foreach power 40 28 25 24 21 18
 end
 
 alterparam low_level = $high
-foreach power 30 18 15 14 11 8
+foreach power 30 14 11 8
   let emf = sqrt(0.2) * 10^(-$power / 20)
   alterparam amplitude = $&emf
   reset

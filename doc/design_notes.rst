@@ -381,3 +381,31 @@ runs stopped. With rshunt=1e12, abstol=1e-10 and chgtol=1e-15 every p1db run
 at the four corners finished. A -24 dBm p1db run at tt gave the same IF peak
 (0.75018 V) with and without rshunt, and the noise figure at tt is the same
 to five digits (3.0555 dB).
+
+Tank cascodes over the drain-source limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With -15 dBm held in forced high gain at ff_cold the tank swings from 0.64 to
+1.91 V, and the tank cascodes' sources, one Vgs under their gates, reach only
+0.57 V at the tank's peak, so the stress bench found 1.345 V from drain to
+source in ``xcasd_n`` and ``xcasa_n`` (extracted). The cascode gates sat on the
+inner rail at 0.96 of the supply. The top rppd of the rail string is now
+0.5 um long instead of 2.6 um, which puts that rail at 0.988 of the supply
+(1.305 V at 1.32 V), lifts the cascode sources by about 38 mV and gives
+1.3155 V of drain to source; the largest figure of the bench is then 1.32 V,
+the gates driven straight from a pin (stress bench at ff_cold, extracted
+core). The same lift takes about 30 mV from the cascodes' drain-source
+voltage at the tank's trough, so the compression rows were run again (README).
+
+Ramps that spent most of their time away from the thresholds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's ramp covered the whole attack range, -34 to -27 dBm, at
+0.35 dB a clock, and the hysteresis bench ramped straight down from its top,
+so both spent most of their time where no threshold lies, and the 30
+detector samples were most of CI's CPU time. The detector now ramps from -33
+to -28.5 dBm at the same rate, and the hysteresis bench steps from its top
+down to -32 dBm before its falling ramp. An attack under the detector's ramp
+has the comparator high before the search starts and fails for want of a
+rise: a copy of the deck ramping from -30.5 dBm, above the attack at tt,
+stopped with "never rises" (scratch run at tt on this landing).

@@ -20,7 +20,7 @@ INVERTERS = [(0.5, 1.0, "low_n", "rail_low"), (2.0, 4.0, "gate_lg", "off_level")
 CAPS = {"vb_cg": 30.0, "rail_high": 20.0, "off_level": 20.0, "rail_low": 10.0, "gate_lg": 15.0, "gate_hg": 15.0}
 CAP_ROWS = [["rail_low", "gate_lg", "gate_hg"], ["rail_high", "off_level"]]
 # rppd string from vdd: the length above each node
-RAIL_STRING = {"rail_high": 2.6, "off_level": 42.3, "rail_low": 16.9, "vss": 2.6}
+RAIL_STRING = {"rail_high": 0.5, "off_level": 42.3, "rail_low": 16.9, "vss": 2.6}
 RESISTOR_WIDTH = 0.5
 
 OUTPUT = "build/layout/lna_core.gds"

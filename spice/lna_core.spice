@@ -23,10 +23,12 @@ xdump_n vdd gate_lg cas_d_n vss sg13_lv_nmos w=44u l=0.13u ng=11
 * CG gate decoupling, common mode only (the pair's gates are a differential virtual ground)
 xcdec vb_cg vss cap_cmim w=30u l=30u
 
-* inner rails, 0.96, 0.3 and 0.04 of the supply
+* inner rails, 0.99, 0.3 and 0.04 of the supply
 * Every gate below swings between these levels and never reaches a supply rail. At 1.32 V a
 * gate at a rail has no margin to the oxide limit, and the tank couples millivolts onto it.
-xrail_1 vdd rail_high vss rppd w=0.5u l=2.6u
+* rail_high sits as near the supply as the string allows: the tank cascodes' sources follow their
+* gates, and the tank's peak at -15 dBm leaves them little drain-source margin.
+xrail_1 vdd rail_high vss rppd w=0.5u l=0.5u
 xrail_2 rail_high off_level vss rppd w=0.5u l=42.3u
 xrail_3 off_level rail_low vss rppd w=0.5u l=16.9u
 xrail_4 rail_low vss vss rppd w=0.5u l=2.6u
