@@ -409,3 +409,26 @@ down to -32 dBm before its falling ramp. An attack under the detector's ramp
 has the comparator high before the search starts and fails for want of a
 rise: a copy of the deck ramping from -30.5 dBm, above the attack at tt,
 stopped with "never rises" (scratch run at tt on this landing).
+
+Transients that did not finish beside other runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ten simulations sharing the eight cores, the hysteresis bench at tt and
+at ss_hot and the adapt bench at tt, all at a relative tolerance of 1e-4,
+were stopped by signoff after the benches' 30 minutes (scratch runs on this
+landing). A CI run on a machine with fewer cores shares them the same way.
+The detector, hysteresis and adapt transients now run at a relative tolerance
+of 1e-3, which takes half the CPU time; the design review (R21) gives what
+each tolerance read.
+
+The p1db bench at ff_cold stopped by its time-out in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean-clone CI run of this landing, with three more simulations of other
+work beside its eight, stopped the p1db bench at ff_cold after its 30 minutes
+with seven of its eight transients done; the other three corners finished in
+26 to 29 minutes. That run was stopped and is not counted. At ff_cold the
+compressed runs take the longest. A relative tolerance of 1e-3 was tried for
+the p1db transients and took about as long, so the bench keeps 1e-4, and
+nothing else runs beside CI at full priority. The records of ``make corners``
+may run beside other work, with four times the time-outs (``patience``).

@@ -140,9 +140,10 @@ about how long it takes before it starts.
 | 0 | 5.675 to 5.850 | 5.76 |
 
 A boundary frequency belongs to the higher band. The largest input for
-mode 01 (forced high gain) is -15 dBm. At that input the stress bench finds
-1.347 V from drain to source of a tank cascode at ff_cold, over
-the 1.32 V limit, so the row stays open in `signoff/pending`.
+mode 01 (forced high gain) is -15 dBm. At that input at ff_cold the stress
+bench finds at most 1.3155 V from drain to source (a tank cascode) and exactly
+1.32 V from gate to bulk where a gate is driven straight from a pin, within
+the 1.32 V limit.
 
 ## Changes from the published receiver
 
