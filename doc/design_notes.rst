@@ -206,8 +206,8 @@ Rail ripple on the switch gates
 
 After the hold caps and stronger drivers, the gates still carry about 1 mV of
 5.5 GHz ripple around their rail with -15 dBm held in forced high gain at
-ff_cold, which puts 1.321 V across the driving inverter. The stress row
-stays open with that figure.
+ff_cold, which puts 1.321 V across the driving inverter. The inner rails
+(see "Oxide limit equal to the top supply") removed it.
 
 Detector preamp gain at 5.5 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -258,7 +258,7 @@ Comparator undershoot at ff_cold
 The comparator's latch and clock-buffer nodes ring below vss and above vdd
 during switching at ff_cold, which puts up to 1.37 V across its devices
 in the stress bench. Caps and a dummy device removed larger
-undershoots; the rest stays open with the stress row.
+undershoots; the local 0.95 vdd rail of the latch removed the rest.
 
 Replica finger width
 ~~~~~~~~~~~~~~~~~~~~
@@ -429,6 +429,7 @@ work beside its eight, stopped the p1db bench at ff_cold after its 30 minutes
 with seven of its eight transients done; the other three corners finished in
 26 to 29 minutes. That run was stopped and is not counted. At ff_cold the
 compressed runs take the longest. A relative tolerance of 1e-3 was tried for
-the p1db transients and took about as long, so the bench keeps 1e-4, and
-nothing else runs beside CI at full priority. The records of ``make corners``
+the p1db transients and took about as long, so the bench keeps 1e-4. In the CI
+run that the README reports, only the gain run timed for the CPU budget ran
+beside CI at full priority, and the p1db bench at ff_cold took 28.8 minutes. The records of ``make corners``
 may run beside other work, with four times the time-outs (``patience``).

@@ -96,7 +96,7 @@ transistors, made with ``signoff sim`` or ``make corners``.
      - Cascode takes the tank swing; bank off nodes at half the supply.
      - stress bench, a row of the project's own at ff_cold (at most 1.32 V):
        1.374 V at ff_cold in the comparator; the LNA reaches 1.321 V and the
-       detector 1.323 V from rail ripple. Open in signoff/pending.
+       detector 1.323 V from rail ripple. Met on this landing (R15).
    * - R10
      - CI CPU time undercounted.
      - medium
@@ -142,19 +142,21 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
        damping rppd, which lowers the loaded Q from 8 to about 6.
      - Rows of the project's own run the gain bench at 5.15 GHz in code 3 and
        5.85 GHz in code 0 at every corner (``conv_gain_band_edges``,
-       ``gain_step_band_edges``): gain 15.60 to 19.75 dB (least at 5.85 GHz
-       at ss_hot) and step 10.15 to 10.46 dB at both edges and four corners
-       (gain bench on this landing, final simulator options).
+       ``gain_step_band_edges``). In the clean-clone CI run of this landing:
+       gain 15.69 dB (5.85 GHz, ss_hot) to 19.77 dB
+       (5.85 GHz, ff_cold), and step 10.15 to 10.45 dB at both edges and the
+       four corners. Both rows met.
    * - R13
      - 3 dB less LO cost 2.3 dB of gain at ss_hot.
      - high
      - The Gm pair was in triode at ss_hot, and the quad sources ride up with
        the LO, so the gain followed the LO. The Gm source level went from
        0.18 to 0.13 V, the quad to 64 um, the LO coupling to 1.8 pF.
-     - LO record under ``make corners`` (the Records page). At ss_hot on this
-       landing the gain moves by -1.16 dB for the LO 3 dB under and -0.02 dB
-       for 3 dB over, so the 1 dB aim is still missed there. The other
-       corners of the record were not run on this landing. Open.
+     - LO record under ``make corners`` (the Records page). On this landing the gain moves by -1.23 dB
+       (tt), -1.24 dB (ss_hot), -0.83 dB (ss_cold) and -1.09 dB (ff_cold) for
+       the LO 3 dB under, and by +0.38, -0.00 and +0.24 dB for 3 dB over (ff_cold
+       not run to its end). The 1 dB aim is missed for 3 dB under at three
+       corners. Open.
    * - R14
      - Hysteresis 6.48 dB at ss_hot, 6.12 dB at ss_cold, and over 6 dB in 5
        of 30 mismatch samples.
@@ -164,9 +166,11 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
        rectifier is AC-coupled and biased with the replica, so the third
        stage's offset drops out, and the replica is split evenly about that
        level by equal offset legs.
-     - hysteresis row at every corner: 4.22 to 4.70 dB, and the attack at
-       -31.42 to -29.63 dBm (detector and hysteresis benches on this landing).
-       The 30-sample record runs under ``make corners``.
+     - hysteresis row at every corner in the CI run of this landing: 4.22 dB
+       (ff_cold) to 4.72 dB (ss_hot), with the attack on its rising ramp at
+       -31.27 to -29.82 dBm. The 30-sample record under ``make corners``
+       finished 6 samples on this landing, 3.92 to 5.32 dB (the Records page);
+       the other 24 were not run to their end. Open.
    * - R15
      - 1.374 V in the comparator at ff_cold, 1.321 and 1.323 V in the LNA and
        detector inverters, and a forward-biased n-well junction under the
@@ -176,18 +180,23 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
        largest forward junction bias as a figure of its own. The shunt switch
        is gone. Internal gate drivers in the LNA, bank and detector swing
        between inner rails, and the comparator runs from a local 0.95 vdd rail.
-     - stress and forward_bias rows at ff_cold on this landing: forward bias
-       0.070 V (met), oxide and drain-source 1.347 V in the tank cascodes'
-       Vds (open). Every other device stays within 1.30 V, apart from gates
-       driven straight from a pin, at exactly 1.32 V.
+       The tank cascodes' gate rail went from 0.96 to 0.988 of the supply,
+       which lifts their sources under the tank's peak (design notes).
+     - stress and forward_bias rows at ff_cold in the CI run of this landing:
+       the largest oxide or drain-source voltage is
+       1.32 V, the gate-to-bulk voltage of gates driven straight from a pin;
+       the largest drain-source voltage is 1.3155 V in a tank cascode
+       (1.345 V before the rail change); the largest forward bias 0.070 V.
+       Both rows met.
    * - R16
      - CG current 17% low at the ss corners.
      - medium
      - The vb_cg replica is fed from the low-headroom PMOS distribution.
-     - noise bench, tank coil current (equal to the CG current in high gain):
-       3.43 mA at tt, 2.95 mA at ss_hot, 2.75 mA at ss_cold, 3.88 mA at
-       ff_cold. The spread that remains comes from the NMOS feed mirror's
-       supply dependence and was left, since the noise row holds.
+     - noise bench, tank coil current (equal to the CG current in high gain),
+       CI run of this landing: 3.47 mA at tt, 3.01 mA at ss_hot, 2.80 mA at
+       ss_cold, 3.92 mA at ff_cold. The spread that remains comes from the
+       NMOS feed mirror's supply dependence and was left, since the noise row
+       holds.
    * - R17
      - mu's minimum sat at 20 GHz, the end of the sweep.
      - medium
@@ -195,21 +204,22 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
      - stability row at every corner. On the schematic mu fell steadily
        toward 1 as both ports became reactive, with no minimum inside any
        sweep. On the extracted core it has a minimum inside the sweep at every
-       corner: 1.0042 at 56 GHz (tt), 1.0042 at 67 GHz (ss_hot), 1.0025 at
-       42 GHz (ss_cold) and 1.0040 at 53 GHz (ff_cold), with the least at
-       ss_cold_high among the crossings (1.0013 at 40 GHz, the Records page).
-       The margin over 1 is small at every corner.
+       corner (CI run of this landing): 1.0043 at 60 GHz (tt), 1.0043 at
+       71 GHz (ss_hot), 1.0026 at 42 GHz (ss_cold) and 1.0042 at 56 GHz
+       (ff_cold), with the least at ss_cold_high among the crossings (1.0013
+       at 40 GHz, the Records page, before the rail change of R15). The margin
+       over 1 is small at every corner.
    * - R18
      - Margins too thin to survive the drawn core.
      - medium
      - Gain, step and S11 were given margin. The high-gain P1dB and the
        gain at the code edges at ss_hot trade against each other, because
        the mixer's Gm pair compresses first.
-     - The rows on the extracted core (README): high-gain P1dB -23.21 dBm at
-       ss_cold (0.79 dB of margin), low-gain P1dB -12.84 dBm at tt (1.16 dB),
-       NF 4.01 dB at ss_hot (0.99 dB), gain 16.08 dB at ss_hot and
-       15.60 dB at 5.85 GHz at ss_hot. The high-gain P1dB margin stays under
-       1 dB. Open.
+     - The rows in the CI run of this landing (README): high-gain P1dB
+       -23.31 dBm at ss_cold (0.69 dB of margin; the rail change of R15 took
+       0.1 dB), low-gain P1dB -12.88 dBm at tt (1.12 dB), NF 3.95 dB at ss_hot
+       (1.05 dB), gain 16.29 dB at ss_hot. The high-gain P1dB margin stays
+       under 1 dB. Open.
    * - R19
      - rppd noise in .noise unchecked.
      - low
@@ -224,23 +234,48 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
      - The controller states its mode-to-state latency (3 clocks). The gain
        and hysteresis post scripts find the gain_state edge in the data and
        start their windows a settling time after it.
-     - ``tests/test_ctrl_modes.py`` checks the latency. The gain bench's state
-       changes at 132.2 ns after the mode change at 100.1 ns.
+     - ``tests/test_ctrl_modes.py`` checks the latency. In the CI run of this
+       landing the gain bench's state changes at 132.19 ns after the mode
+       change at 100.1 ns, and the hysteresis bench's at 172.19 ns, at every
+       corner.
    * - R21
      - CI cost about 88 gain runs at tt.
      - high
-     - Detector and hysteresis ramps narrowed around the thresholds at the same
-       rate. CI prints its CPU time.
-     - CI prints its CPU time. One gain run at tt took 306 s of CPU beside a
-       CI run. A whole CI run did not finish on this landing, so the ratio is
-       not recorded yet. Open.
+     - The detector ramps from -33 to -28.5 dBm instead of -34 to -27 dBm, at
+       the same rate. The hysteresis bench steps from its top down to -32 dBm
+       before its falling ramp, at the same rate. The p1db bench keeps, in
+       each state, its small-signal run, the run at the limit and two 3 dB
+       steps over it (8 transients instead of 12; the dropped runs lay
+       between the small-signal run and the limit, and the compression points
+       at ss_cold were the same to 0.001 dB with 12 and 8). The detector,
+       hysteresis and adapt transients run at a relative tolerance of 1e-3
+       instead of 1e-4.
+     - With both tolerances on this landing's circuits: attack at tt
+       -31.469 dBm (1e-4) and -31.464 dBm (1e-3); at ss_hot -30.021 and
+       -29.677 dBm, one comparator decision apart (0.344 dB of ramp, the
+       reading's resolution), the 1e-3 figure nearer the -27 dBm limit. The
+       1e-4 hysteresis runs at tt and ss_hot and the 1e-4 adapt run at tt did
+       not finish in 30 minutes beside nine other runs, so those benches were
+       compared against the last 1e-4 runs before the rail change of R15,
+       which moved the attack at tt by 0.001 dB: hysteresis at tt 4.2731 dB
+       (1e-4) against 4.2699 dB (1e-3), adapt at tt 52.186 and 147.81 ns
+       against 52.187 and 147.81 ns. An attack under the detector's ramp
+       fails for want of a rise: a copy ramping from -30.5 dBm stopped with
+       "never rises" at tt. CPU: the clean-clone CI run of this landing took
+       40280 s of CPU (user and system) and 111 minutes on 8 cores; a gain run
+       at tt beside it took 1149 s, so CI costs 35.1 gain runs (39.1 against
+       the 1029 s of a gain run beside an earlier, stopped CI run). Met.
    * - R22
      - Gain step and hysteresis did not track.
      - high
      - The LNA step is a width ratio; the detector's switched step is matched
        to it.
-     - Hysteresis 4.22 to 4.70 dB at 5.54 GHz over the corners. The band
-       edges run under ``make corners`` and were not run on this landing.
+     - Hysteresis 4.22 to 4.72 dB at 5.54 GHz over the corners (CI run of
+       this landing). At the band edges (``make corners``, the
+       Records page) the hysteresis was run at tt only on this landing: 4.42 dB
+       at both 5.15 and 5.85 GHz; the detector attack at the edges lay between
+       -31.42 and -28.57 dBm at the four corners. The band-edge hysteresis at
+       the other corners was not run to its end. Open.
    * - R23
      - The planted LNA fault edits a block that is now drawn.
      - medium

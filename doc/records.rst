@@ -29,16 +29,18 @@ a clock around 0.45 V, and reads the input where the output first rises. Over
 +3.48 mV, with a sigma of 1.48 mV, inside the 2 mV sigma that the
 detector's budget allows. The nominal run gave +0.28 mV, which is the ramp's
 resolution.
+This record was run on the previous landing; the comparator and its deck
+have not changed since, and it was not run again on this one.
 
 LO level
 --------
 
 The gain bench with the LO 3 dB under (0.1416 V a side) and 3 dB over
-(0.2825 V) its nominal 0.2 V, against the gain at 0.2 V (the nominal figure
-is run A of the README). Only ss_hot was run
-on this landing's extracted core, because it was the corner that failed
-before (see the table). The other corners of the record were not run on
-this landing.
+(0.2825 V) its nominal 0.2 V, against the gain at 0.2 V from the CI run of
+this landing (run A of the README). The records ran on the same circuits with
+``records/dubalmix_records.toml``, at low priority beside other work; the LO
+3 dB over at ff_cold had not finished when this page was written and was not
+run to its end.
 
 .. list-table::
    :header-rows: 1
@@ -51,13 +53,67 @@ this landing.
      - 12.81 dB (-2.30)
      - 15.11 dB
      - not run
+   * - this landing, extracted core, tt
+     - 17.26 dB (-1.23)
+     - 18.48 dB
+     - 18.86 dB (+0.38)
    * - this landing, extracted core, ss_hot
-     - 14.92 dB (-1.16)
-     - 16.08 dB
-     - 16.06 dB (-0.02)
+     - 15.05 dB (-1.24)
+     - 16.29 dB
+     - 16.29 dB (-0.00)
+   * - this landing, extracted core, ss_cold
+     - 17.44 dB (-0.83)
+     - 18.28 dB
+     - 18.51 dB (+0.24)
+   * - this landing, extracted core, ff_cold
+     - 17.96 dB (-1.09)
+     - 19.05 dB
+     - not run
 
-The 1 dB aim holds for the LO 3 dB over nominal but not for 3 dB under at
-ss_hot, so this record stays open.
+The 1 dB aim holds for the LO 3 dB over nominal where it was run, but 3 dB
+under costs 1.09 to 1.24 dB at tt, ss_hot and ff_cold, so this record stays
+open: the quad is not switched hard enough at 0.14 V a side.
+
+Band edges
+----------
+
+The detector bench at 5.15 GHz in code 3 (edge 1) and 5.85 GHz in code 0
+(edge 2), which CI runs at 5.54 GHz only, on this landing's circuits
+(``records/dubalmix_records.toml``). Attack, against -34 to -27 dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - attack at 5.15 GHz (dBm)
+     - attack at 5.85 GHz (dBm)
+   * - tt
+     - -31.42
+     - -30.71
+   * - ss_hot
+     - -29.98
+     - -28.57
+   * - ss_cold
+     - -30.67
+     - -28.93
+   * - ff_cold
+     - -30.39
+     - -31.09
+
+The hysteresis bench at the band edges ran at tt only on this landing:
+4.42 dB at 5.15 GHz (attack -31.27 dBm) and 4.42 dB at 5.85 GHz (attack
+-30.57 dBm), against 3 to 6 dB. The other three corners had not finished
+when this page was written and were not run to their end.
+
+Hysteresis over mismatch
+------------------------
+
+The hysteresis bench at tt over fixed-seed mismatch samples, the first of the
+30 that ``make corners`` draws. Six samples finished on this landing:
+4.27, 3.92, 4.62, 4.26, 5.32 and 4.63 dB, against 3 to 6 dB, with attacks
+of -31.27 to -30.92 dBm. The other 24 samples were not run to their end for
+want of time, so the 30-sample record is incomplete. The first landing's
+record, with its older detector, gave 3.92 to 6.72 dB over 30 samples.
 
 Crossings of the ranges
 -----------------------
@@ -99,5 +155,14 @@ supply is the lock's own ss_cold. The LNA's short benches gave:
      - 4.14
 
 Every row holds at the crossings. The least mu at ss_cold_high, 1.0013, is
-the smallest margin of any run. The gain and detector benches at the
-crossings are part of ``make corners`` but were not run on this landing.
+the smallest margin of any run. The table comes from the previous landing's
+core, before the cascode gate rail moved from 0.96 to 0.988 of the supply;
+those AC benches were not run again at the crossings.
+
+The gain bench at the crossings on this landing (``records/dubalmix_crossings.toml``,
+at low priority beside other work; the figures were read by running
+``measure.post_gain`` on the finished run folders): 19.74 dB of high-gain
+gain with a 10.45 dB step at ss_cold_high, and 16.36 dB with a 10.10 dB step
+at ff_hot_low. The runs at ss_bcs and ff_wcs and the detector at the four
+crossings had not finished when this page was written and were not run to
+their end.

@@ -38,56 +38,57 @@ model's figures do not exist yet. "Worst" is the worst of tt, ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The runs named
 in the last column are:
 
-- A: a clean-clone run of CI on this landing, stopped after 53 minutes, with
-  the simulator options before `abstol` and `chgtol` were added (gain, noise,
-  s11, stability and the detector over its corners and 29 of its 30 mismatch
-  samples had finished);
-- B: the p1db bench at the four corners with the final simulator options;
-- C: the detector, hysteresis, adapt and stress benches at their corners on
-  this landing, with the earlier options;
-- D: the gain bench at both band edges at the four corners with the final
-  options.
+- A: the clean-clone CI run of this landing's circuits and benches (commit
+  14b109a, `.ci/run` with an empty HOME), which ran `signoff run` on every
+  configuration and ended SIGNOFF OPEN on `dubalmix` with only the model and controller parts open, and SIGNOFF PASS on `lna_core` and `mixer_quad`;
+- B: a scratch `signoff sim` run on the same circuits (named where it is used).
 
 | row | limit | worst (corner) | range over corners | status | run |
 |---|---|---|---|---|---|
-| conversion gain, high gain, tt | at least 14 dB | 18.40 dB (tt) | | met | A |
-| conversion gain, high gain | at least 14 dB | 16.08 dB (ss_hot) | 16.08 to 19.06 dB | met | A |
-| gain step | 8 to 12 dB | 10.43 dB (ss_cold) | 10.23 to 10.43 dB | met | A |
-| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 15.60 dB (ss_hot, 5.85 GHz) | 15.60 to 19.75 dB | met | D |
-| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.46 dB (ss_cold, 5.85 GHz) | 10.15 to 10.46 dB | met | D |
-| supply power, high gain, tt | at most 18 mW | 16.21 mW (tt) | | met | A |
-| LNA noise figure, 5.5 GHz | at most 5 dB | 4.01 dB (ss_hot) | 2.30 to 4.01 dB | met | A |
-| S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -12.1 dB (ff_cold) | -22.4 to -12.1 dB | met | A |
-| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0025 (ss_cold, 42 GHz) | 1.0025 to 1.0042 | met | A |
-| input P1dB, high gain | at least -24 dBm | -23.21 dBm (ss_cold) | -23.21 to -22.49 dBm | met | B |
-| input P1dB, low gain | at least -14 dBm | -12.84 dBm (tt) | -12.84 to -12.10 dBm | met | B |
-| detector attack | -34 to -27 dBm | -29.63 dBm (ss_hot) | -31.42 to -29.63 dBm | met | A, C |
-| detector attack, mismatch at tt | -34 to -27 dBm | -30.70 dBm | -32.12 to -30.70 dBm over 29 samples | met | A |
-| release below attack | 3 to 6 dB | 4.22 dB (ff_cold) | 4.22 to 4.70 dB | met | C |
-| low-gain state entered after the step | at most 100 ns | 52.2 ns | 52.2 ns at every corner | met | C |
-| low-gain state held after entry | at least 100 ns | 147.8 ns | 147.8 ns at every corner | met | C |
-| largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.347 V (ff_cold) | | open | C |
-| largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | | met | C |
-| two-tone IIP3, low gain (stretch) | at least 0 dBm | not run on this landing | | | |
+| conversion gain, high gain, tt | at least 14 dB | 18.48 dB (tt) | | met | A |
+| conversion gain, high gain | at least 14 dB | 16.29 dB (ss_hot) | 16.29 to 19.05 dB | met | A |
+| gain step | 8 to 12 dB | 10.42 dB (ss_cold) | 10.22 to 10.42 dB | met | A |
+| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 15.69 dB (ss_hot, 5.85 GHz) | 15.69 to 19.77 dB | met | A |
+| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.45 dB (ss_cold, 5.85 GHz) | 10.15 to 10.45 dB | met | A |
+| supply power, high gain, tt | at most 18 mW | 16.33 mW (tt) | | met | A |
+| LNA noise figure, 5.5 GHz | at most 5 dB | 3.95 dB (ss_hot) | 2.29 to 3.95 dB | met | A |
+| S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -11.97 dB (ff_cold) | -21.35 to -11.97 dB | met | A |
+| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0026 (ss_cold, 42 GHz) | 1.0026 to 1.0043 | met | A |
+| input P1dB, high gain | at least -24 dBm | -23.31 dBm (ss_cold) | -23.31 to -22.60 dBm | met | A |
+| input P1dB, low gain | at least -14 dBm | -12.88 dBm (tt, ss_cold) | -12.88 to -12.20 dBm | met | A |
+| detector attack | -34 to -27 dBm | -29.68 dBm (ss_hot) | -31.46 to -29.68 dBm | met | A |
+| detector attack, mismatch at tt | -34 to -27 dBm | -30.42 dBm | -32.17 to -30.42 dBm over 30 samples | met | A |
+| release below attack | 3 to 6 dB | 4.72 dB (ss_hot) | 4.22 to 4.72 dB | met | A |
+| low-gain state entered after the step | at most 100 ns | 52.19 ns | 52.19 ns at every corner | met | A |
+| low-gain state held after entry | at least 100 ns | 147.81 ns | 147.81 ns at every corner | met | A |
+| largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.32 V (ff_cold) | | met | A |
+| largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | | met | A |
+| two-tone IIP3, low gain (stretch) | at least 0 dBm | -4.16 dBm (tt) | | missed (stretch) | A |
 | model against transistors | within 1 dB | | | not built | |
 | dynamic range in 20 MHz, model (stretch) | at least 70 dB | | | not built | |
 | controller bench, reset test, flow | | | | not built | |
 
 The held time is the rest of the 250 ns run after entry: no toggle was seen
-in it. The worst stress figure is the Vds of the tank cascodes (`xcasd_n` and
-`xcasa_n`, extracted), whose drains swing 0.6 V over vdd at -15 dBm in
-forced high gain while their sources follow the CG drains down. The row stays
-open in `signoff/pending`. Each drawn cell passes its own sign-off
-(`signoff/lna_core.toml`, `signoff/mixer_quad.toml`): zero DRC errors, an
-LVS match, and its row met at the four corners (LNA gain 22.7 to 24.0 dB
-against at least 18.5 dB, mixer gain -4.83 to -3.55 dB against at least
--5.4 dB, both from `signoff sim` on this landing).
+in it. The largest stress figure, exactly 1.32 V, is the gate-to-bulk voltage
+of gates driven straight from a pin; the largest drain-source voltage is
+1.3155 V in a tank cascode. Each drawn cell passes its own sign-off
+(`signoff/lna_core.toml`, `signoff/mixer_quad.toml`) in run A: zero DRC
+errors, an LVS match, and its row met at the four corners (LNA gain 22.77 to 24.08 dB against at least 18.5 dB, mixer gain -4.83 to -3.55 dB against at least -5.4 dB).
 
-CI's CPU time is a budget counted in runs of the gain bench at tt. One such
-run on this landing took 306 s of CPU on this machine while CI ran beside
-it. A whole CI run was not finished on this landing, so its CPU time and its
-ratio to the gain run are not recorded here yet. The stopped run A had used
-53 minutes on 8 cores.
+The margins that stay under 1 dB: the high-gain P1dB at ss_cold (0.69 dB)
+and the least mu (1.0026, a margin of 0.26%). The detector's reading is one
+comparator decision, so it moves in steps of 0.35 dB of ramp.
+
+### CPU time
+
+CI's CPU time is a budget counted in runs of the gain bench at tt (the design
+review, R21). Run A printed "CI CPU time: 40039.975 s user, 240.197 s system, 6677.025 s wall", that is 40280 s of CPU.
+One gain run at tt (`signoff sim signoff/dubalmix.toml gain --corner tt
+--at edge=0`, timed with `/usr/bin/time`) took 1149 s of CPU beside it
+on the same 8-core machine, so CI costs 35.1 gain runs against a budget of
+45. A gain run started beside an earlier CI run of the same circuits, which was
+stopped (design notes), took 1029 s; against that figure CI costs 39.1 gain
+runs. The two gain runs differ by 12%, so the ratio is known to about that.
 
 ## Use
 
@@ -169,29 +170,30 @@ analog channel with the gain-state pins held where the controller holds them
 in a forced mode. The measurement code in `measure/` turns each bench's data
 into figures, and `tests/` holds its tests.
 
-CPU time of one run of each bench at tt, as user plus system time of
-`signoff sim` on this machine, from the first landing's timing run on
-schematics under load from other simulations. The benches have changed since
-(the gain bench runs 235 ns and measures from the gain_state edge, the
-detector ramps from -34 to -27 dBm, the stability sweep runs to 100 GHz), and
-the core is now extracted. Of this landing's benches only the gain bench was
-timed again: 306 s at tt, beside a CI run.
+CPU time of the benches on this landing, on this 8-core machine. The CPU
+column is user plus system time of one `signoff sim` run (extraction of the
+two drawn cells included), timed with `/usr/bin/time` in scratch runs beside
+six to nine other simulations; where a bench was not timed so, the column
+says so. The wall column is the time of each run in run A, where eight or
+nine simulations shared the eight cores. The last column counts the runs of
+each bench in CI.
 
-| bench | analysis | CPU time |
-|---|---|---|
-| gain | 200 ns transient, controller in the loop | 124 s |
-| p1db | 12 transients of 50 ns | 329 s |
-| s11 | AC in 4 codes and 2 states | 7 s |
-| stability | AC, 0.1 to 20 GHz, 16 sweeps | 10 s |
-| noise | noise at 5.5 GHz | 2 s |
-| detector | 260 ns ramp | 172 s |
-| hysteresis | 580 ns ramp up and down | 335 s |
-| adapt | 250 ns step | 245 s |
-| two_tone | 250 ns, two tones | 215 s |
-| stress | 30 ns at -15 dBm | 56 s |
+| bench | analysis | CPU time of one run | wall time a run in A | runs in CI |
+|---|---|---|---|---|
+| gain | 235 ns transient, controller in the loop | 986 s at tt; 1029 s and 1149 s beside two CI runs | 17 to 22 min | 12, and 1 for the planted fault |
+| p1db | 8 transients of 50 ns | not timed alone | 26 to 29 min | 4 |
+| s11 | AC in 4 codes and 2 states | 16 s for the three AC benches at tt | 0.3 to 0.4 min | 4 |
+| stability | AC, 0.1 to 100 GHz, 16 sweeps | (with s11) | 0.4 to 0.7 min | 4 |
+| noise | noise at 5.5 GHz | (with s11) | under 0.1 min | 4 |
+| detector | 149 ns ramp, relative tolerance 1e-3 | 378 s at tt | 6 to 8 min | 34 (4 corners, 30 samples) |
+| hysteresis | 363 ns ramp up and down, relative tolerance 1e-3 | 853 s at tt | 14 to 15 min | 4 |
+| adapt | 250 ns step, relative tolerance 1e-3 | 755 s at tt | 10 to 13 min | 4 |
+| two_tone | 250 ns, two tones | not timed alone | 27 min | 1 |
+| stress | 30 ns at -15 dBm | 278 s at ff_cold | 6 min | 1 |
 
-A whole `signoff run` of the first landing (four corners, 30 mismatch samples
-of the detector and the planted fault) took 23 minutes on 8 cores.
+The p1db bench at ff_cold (28.8 minutes of its 30 in run A) and the two-tone
+bench (26.8 minutes) come nearest their time-outs: a machine slower per core,
+or other work at full priority beside CI, would stop them.
 
 ## Layout
 
@@ -204,10 +206,10 @@ the two pictures below from the GDS files.
 
 | cell | area | wiring capacitance | picture |
 |---|---|---|---|
-| `lna_core` | 6308.5 um2 | 180.3 fF | `doc/lna_core.png` |
+| `lna_core` | 6308.5 um2 | 179.9 fF | `doc/lna_core.png` |
 | `mixer_quad` | 449.2 um2 | 76.6 fF | `doc/mixer_quad.png` |
 
-Both figures come from `signoff run` on each cell's own configuration. The
+Both figures come from `signoff run` on each cell's own configuration in run A. The
 coils and the rest of the channel stay schematic. The planted layout fault
 (`tests/faults/mixer_quad_gates_crossed.patch`) crosses two quad gates in the
 drawing script, and LVS catches it.
