@@ -39,7 +39,7 @@ corners: build gds
 	@echo "make corners: every bench at four corners, then the records; about 6 CPU hours"
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners | tee build/corners.log
 	$(SIGNOFF) sim $(RECORDS) detector hysteresis --corner $(CORNERS) --at edge=1,2 --samples 0 -j $(JOBS) --out build/records_edges | tee build/records_edges.log
-	$(SIGNOFF) sim $(RECORDS) lo_level --corner $(CORNERS) --at lo_amp=0.1416,0.2825 --samples 0 -j $(JOBS) --out build/records_lo | tee build/records_lo.log
+	$(SIGNOFF) sim $(RECORDS) lo_level --corner $(CORNERS) --at lo_amp=0.1416,0.2,0.2825 --samples 0 -j $(JOBS) --out build/records_lo | tee build/records_lo.log
 	$(SIGNOFF) sim $(RECORDS) hysteresis comparator_offset --corner tt --samples 30 -j $(JOBS) --out build/records_mismatch | tee build/records_mismatch.log
 	$(SIGNOFF) sim $(RECORDS) rppd_noise --corner $(CORNERS) -j $(JOBS) --out build/records_rppd | tee build/records_rppd.log
 	$(SIGNOFF) sim $(CROSSINGS) noise s11 stability gain detector --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log

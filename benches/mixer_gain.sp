@@ -1,11 +1,14 @@
 dubalmix mixer_gain: mixer conversion gain with the drawn quad, 5.54 GHz against a 5.50 GHz LO
 .include "$ROOT/spice/mixer_gm.spice"
 .include "$ROOT/spice/mixer_load.spice"
-.include "$ROOT/spice/mixer.spice"
 .include "$ROOT/spice/buffer.spice"
 .include "$ROOT/spice/bias.spice"
 
-xmixer in_p in_n lo_in_p lo_in_n mix_p mix_n vb_gm vb_tail vb_lo vdd 0 mixer
+* the mixer's blocks one by one, so the loads' supply current is the quad's
+xgm in_p in_n x_p x_n vb_gm vb_tail vdd 0 mixer_gm
+xquad x_p x_n lo_p lo_n mix_p mix_n 0 mixer_quad
+xload mix_p mix_n lo_in_p lo_in_n lo_p lo_n vb_lo vdd_load 0 mixer_load
+vload vdd vdd_load 0
 xbuffer mix_p mix_n if_p if_n vb_sf vb_sink vdd 0 buffer
 xbias iref vb_cg vb_gm vb_tail vb_lo vb_sf vb_sink vb_det ib_det vdd 0 bias
 
@@ -33,9 +36,9 @@ rif if_p if_n 10k
 
 .control
 set num_threads=1
-save v(vdd) v(in_p) v(in_n) v(mix_p) v(mix_n) @n.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xmixer.xgm.xgm_n.nsg13_lv_nmos[ids]
+save v(vdd) v(in_p) v(in_n) v(mix_p) v(mix_n) i(vload) @n.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xgm.xgm_n.nsg13_lv_nmos[ids]
 tran 2p 60n 0 4p
-linearize v(vdd) v(in_p) v(in_n) v(mix_p) v(mix_n) @n.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xmixer.xgm.xgm_n.nsg13_lv_nmos[ids]
+linearize v(vdd) v(in_p) v(in_n) v(mix_p) v(mix_n) i(vload) @n.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xgm.xgm_n.nsg13_lv_nmos[ids]
 
 * One bin of a DFT over 10 to 60 ns: whole periods of the IF, the RF and the LO, so their
 * products fall on other bins.
@@ -53,9 +56,11 @@ let cg = 20 * log10(if_mv / rf_mv)
 let if_dc = mean(v(mix_p) * window) / span
 
 * quad efficiency: IF current in the loads over the RF current of the Gm pair, 2/pi when ideal
-let ids_p = @n.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids]
-let ids_n = @n.xmixer.xgm.xgm_n.nsg13_lv_nmos[ids]
-let quad_dc = mean(ids_p * window) / span
+* The bleed's share of the RF current counts as a loss of the quad.
+let ids_p = @n.xgm.xgm_p.nsg13_lv_nmos[ids]
+let ids_n = @n.xgm.xgm_n.nsg13_lv_nmos[ids]
+let quad_dc = mean(i(vload) * window) / span / 2
+let gm_dc = mean(ids_p * window) / span
 let load_ohm = (mean(v(vdd) * window) / span - if_dc) / quad_dc
 let irf = ids_p - ids_n
 let irf_re = mean(irf * cos(2 * pi * 5.54e9 * time) * window) / span
@@ -63,9 +68,11 @@ let irf_im = mean(irf * sin(2 * pi * 5.54e9 * time) * window) / span
 let irf_ua = 2e6 * sqrt(irf_re^2 + irf_im^2)
 let efficiency = 20 * log10(if_mv * 1000 / load_ohm / irf_ua)
 let quad_ma = quad_dc * 1000
+let gm_ma = gm_dc * 1000
 echo rf_mv = $&rf_mv
 echo if_mv = $&if_mv
 echo if_dc_v = $&if_dc
+echo gm_ma = $&gm_ma
 echo quad_ma = $&quad_ma
 echo load_ohm = $&load_ohm
 echo irf_ua = $&irf_ua

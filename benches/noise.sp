@@ -33,10 +33,10 @@ set num_threads=1
 * operating point, to compare with the gain bench
 op
 let tank_dc = v(tank_p)
-let quad_ma = @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] * 1000
+let gm_ma = @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] * 1000
 let tank_ma = i(l.xdut.xlna.xlt_p.l1) * 1000
 echo tank_dc_v = $&tank_dc
-echo quad_current_ma = $&quad_ma
+echo gm_current_ma = $&gm_ma
 echo tank_current_ma = $&tank_ma
 
 noise v(tank_p, tank_n) vsource lin 3 5.45e9 5.55e9

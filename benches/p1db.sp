@@ -62,11 +62,11 @@ foreach power 40 24 21 18
   wrdata p1db_hg_{$power}.dat v(if_p) v(if_n)
   echo "hg $power -$power" >> p1db.txt
 
-  * at the limit's drive: quad current, and the follower current source's headroom at the output peak
+  * at the limit's drive: Gm pair current, and the follower current source's headroom at the output peak
   if $power = 24
     let source_mv = sqrt(0.2) * 10^(-$power / 20) * 1000
     echo source_amplitude_hg_24dbm_mv = $&source_mv
-    meas tran quad_min_hg_24dbm_a min @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=25n to=50n
+    meas tran gm_min_hg_24dbm_a min @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=25n to=50n
     meas tran if_peak_hg_24dbm_v max v(if_p) from=25n to=50n
     let source_vds = $high - if_peak_hg_24dbm_v
     echo follower_source_vds_hg_24dbm_v = $&source_vds
@@ -86,7 +86,7 @@ foreach power 30 14 11 8
   if $power = 14
     let source_mv = sqrt(0.2) * 10^(-$power / 20) * 1000
     echo source_amplitude_lg_14dbm_mv = $&source_mv
-    meas tran quad_min_lg_14dbm_a min @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=25n to=50n
+    meas tran gm_min_lg_14dbm_a min @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=25n to=50n
     meas tran if_peak_lg_14dbm_v max v(if_p) from=25n to=50n
     let source_vds = $high - if_peak_lg_14dbm_v
     echo follower_source_vds_lg_14dbm_v = $&source_vds

@@ -39,10 +39,10 @@ set wr_vecnames
 * operating point, to compare with the gain bench
 op
 let tank_dc = v(tank_p)
-let quad_ma = @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] * 1000
+let gm_ma = @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] * 1000
 let tank_ma = i(l.xdut.xlna.xlt_p.l1) * 1000
 echo tank_dc_v = $&tank_dc
-echo quad_current_ma = $&quad_ma
+echo gm_current_ma = $&gm_ma
 echo tank_current_ma = $&tank_ma
 let level = v(vdd)
 set high = $&level

@@ -46,11 +46,11 @@ tran 2p 250n 0 4p
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n
-meas tran quad_current avg @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=15n to=20n
+meas tran gm_current avg @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=15n to=20n
 meas tran tank_current avg @l.xdut.xchannel.xlna.xlt_p.l1[i] from=15n to=20n
-let quad_ma = quad_current * 1000
+let gm_ma = gm_current * 1000
 let tank_ma = tank_current * 1000
-echo quad_current_ma = $&quad_ma
+echo gm_current_ma = $&gm_ma
 echo tank_current_ma = $&tank_ma
 meas tran state_lg find v(gain_state) at=45n
 wrdata two_tone.dat v(if_p) v(if_n)

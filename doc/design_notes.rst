@@ -433,3 +433,43 @@ the p1db transients and took about as long, so the bench keeps 1e-4. In the CI
 run that the README reports, only the gain run timed for the CPU budget ran
 beside CI at full priority, and the p1db bench at ff_cold took 28.8 minutes. The records of ``make corners``
 may run beside other work, with four times the time-outs (``patience``).
+
+Gain that followed the LO level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the LO 3 dB under 0.2 V a side, the whole channel lost 1.09 to 1.24 dB
+of gain at tt, ss_hot and ff_cold, against the 1 dB that the plan allows. The
+mixer bench alone showed the same loss (1.17 dB at ss_hot, 1.23 dB at tt), so
+we looked for the cause there, with copies of it changed one thing at a time
+(scratch ``signoff sim`` runs on the schematic mixer at ss_hot). The LO common
+mode, a wider or longer quad and smaller loads each moved the loss by 0.3 dB
+at most, and a wider quad cost up to 2 dB of gain. With ideal current sources
+in place of the Gm pair and the whole mixer at 560 MHz, the loss was still
+1.14 dB, so neither the Gm pair nor the capacitance at 5.5 GHz causes it. The
+quad's large-signal switching function loses 0.38 dB against a square wave at
+0.2 V and 0.84 dB at 3 dB under, while the RF current's conversion lost 1.07
+and 2.21 dB. The pair splits the small RF current more softly than its own
+DC current, and in these runs it split it more sharply when it carried less
+DC current.
+
+The first fix took part of the DC current out of the quad with an rppd bleed
+of about 1.8 kohm from vdd to each quad source, loads and Gm pair unchanged.
+In the whole channel (scratch runs, extracted core) 3 dB less LO then cost
+0.87 dB at tt, 1.01 dB at ss_hot, 0.73 dB at ss_cold and 0.71 dB at ff_cold,
+and 3 dB more added 0.54 to 0.56 dB. The high-gain P1dB, however, fell to
+-23.77 dBm at ss_cold and -23.87 dBm at ff_cold, and the low-gain P1dB to
+-13.40 and -13.72 dBm, because a quad side cuts off once the RF current
+reaches its smaller DC current. This is the compression that the design
+review of the bleed predicted.
+
+The bleed is now 1.45 kohm and the degeneration 2 x 400 ohm, so the RF
+current at the 1 dB point stays further under the quad's 0.33 to 0.39 mA,
+and 700 ohm loads win the gain back. On the mixer bench the compression at
+the channel's 1 dB drive is smaller than before the bleed (0.26 against
+0.34 dB at ss_cold), 3 dB less LO costs 0.57 to 0.81 dB, and the loads leave
+the IF nodes about 0.3 V under the supply, high enough that 3 dB more LO
+still adds gain at ss_hot (+0.20 dB). Larger loads put the quad in triode at
+the LO peaks: with 840 ohm and the 1.8 kohm bleed, 3 dB more LO cost 1.21 dB
+at ss_hot. With the bleed in, raising the LO common mode by 35 to 85 mV moved
+the loss for 3 dB under by 0.05 dB at most. The bleed reverses a choice of the plan, which had kept the whole Gm
+current in the quad, so it had its own design review.

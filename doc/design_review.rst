@@ -27,13 +27,18 @@ transistors, made with ``signoff sim`` or ``make corners``.
    * - R2
      - Bled quad clips at about 95 mV a side, both P1dB rows fail.
      - high
-     - No bleeders; the quad carries the whole Gm current.
-     - p1db at every corner in CI, and it prints the smallest Gm-device current
-       at the -24 dBm (high gain) and -14 dBm (low gain) drives: the smallest
-       current at -24 dBm was 0.24 mA (ss_cold) to 0.31 mA, and at -14 dBm 0.18
-       mA (ss_cold) to 0.37 mA, so no pair cut off. Both P1dB rows are met at
-       every corner (high gain -23.1 dBm at ss_cold, low gain -13.5 dBm at
-       ss_cold).
+     - No bleeders; the quad carries the whole Gm current. The current bleed
+       came back later for the LO level (R13), with the degeneration doubled
+       so that the RF current at the 1 dB point stays under the quad's
+       smaller DC current (see "Review of the current bleed" below).
+     - p1db at every corner in CI. Before the bleed, the smallest Gm-device
+       current at the -24 dBm (high gain) and -14 dBm (low gain) drives was
+       0.24 mA (ss_cold) to 0.31 mA and 0.18 mA (ss_cold) to 0.37 mA, and
+       both rows were met. The bench still prints the Gm-device current; with
+       the bleed the quad's share is that current less the bleed's 0.33 to
+       0.52 mA, so the P1dB rows themselves are the test. With the bleed and
+       2 x 400 ohm: high gain -23.17 dBm (ss_cold) and -22.85 dBm (ff_cold),
+       low gain -12.72 and -12.68 dBm (scratch runs, extracted core).
    * - R3
      - Band-bank switch nodes pulled to vdd, so no switch turns on.
      - high
@@ -151,12 +156,15 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
      - high
      - The Gm pair was in triode at ss_hot, and the quad sources ride up with
        the LO, so the gain followed the LO. The Gm source level went from
-       0.18 to 0.13 V, the quad to 64 um, the LO coupling to 1.8 pF.
-     - LO record under ``make corners`` (the Records page). On this landing the gain moves by -1.23 dB
-       (tt), -1.24 dB (ss_hot), -0.83 dB (ss_cold) and -1.09 dB (ff_cold) for
-       the LO 3 dB under, and by +0.38, -0.00 and +0.24 dB for 3 dB over (ff_cold
-       not run to its end). The 1 dB aim is missed for 3 dB under at three
-       corners. Open.
+       0.18 to 0.13 V, the quad to 64 um, the LO coupling to 1.8 pF. That left
+       1.09 to 1.24 dB at three corners, which is the quad's own soft
+       small-signal split. A 1.45 kohm rppd bleed from vdd to each quad
+       source now takes about half the Gm current, with 2 x 400 ohm of
+       degeneration and 700 ohm loads.
+     - LO record under ``make corners`` (the Records page), whole channel,
+       extracted core: 3 dB under moves the gain by -0.86 (tt), -0.97
+       (ss_hot), -0.74 (ss_cold) and -0.71 dB (ff_cold), 3 dB over by +0.53,
+       +0.35, +0.52 and +0.51 dB. Met at every corner, by 0.03 dB at ss_hot.
    * - R14
      - Hysteresis 6.48 dB at ss_hot, 6.12 dB at ss_cold, and over 6 dB in 5
        of 30 mismatch samples.
@@ -214,12 +222,14 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
      - medium
      - Gain, step and S11 were given margin. The high-gain P1dB and the
        gain at the code edges at ss_hot trade against each other, because
-       the mixer's Gm pair compresses first.
-     - The rows in the CI run of this landing (README): high-gain P1dB
-       -23.31 dBm at ss_cold (0.69 dB of margin; the rail change of R15 took
-       0.1 dB), low-gain P1dB -12.88 dBm at tt (1.12 dB), NF 3.95 dB at ss_hot
-       (1.05 dB), gain 16.29 dB at ss_hot. The high-gain P1dB margin stays
-       under 1 dB. Open.
+       the mixer's Gm pair compresses first. The doubled degeneration of R13
+       gave some P1dB back.
+     - Scratch runs on the extracted core with the bleed: high-gain P1dB
+       -23.17 dBm at ss_cold (0.83 dB of margin, against 0.69 dB before the
+       bleed), low-gain P1dB -12.72 dBm at ss_cold (1.28 dB), gain 16.54 dB
+       at ss_hot and 16.02 dB at 5.15 GHz there. NF 3.95 dB at ss_hot
+       (1.05 dB) in the CI run of the landing before the bleed, which does
+       not touch the LNA. The high-gain P1dB margin stays under 1 dB. Open.
    * - R19
      - rppd noise in .noise unchecked.
      - low
@@ -313,3 +323,100 @@ Second review of the plan
        orders, all twelve mode changes skewed across an edge, one-cycle
        glitches of every code and the latency. All five tests fail on the
        unsynchronised controller.
+
+Review of the current bleed
+---------------------------
+
+The bleed of R13 reverses a choice of the plan (R2), so before it was built
+one reviewer read only the specification, the plan and the change: a
+1.8 kohm rppd bleed with the loads and the Gm pair unchanged, with the mixer
+bench's figures for it. The findings are below. The first two were borne out
+by the whole channel, and the bleed was resized before it landed. Runs are
+scratch ``signoff sim`` runs of the whole channel on the extracted core with
+``records/dubalmix_records.toml``, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - test or run, and result
+   * - B1
+     - With 0.45 mA in the quad, the plan's compression estimate allows
+       less channel gain than ff_cold has, and the bleed grows at 1.32 V.
+     - high
+     - Degeneration from 2 x 200 to 2 x 400 ohm, bleed 1.45 kohm, loads
+       700 ohm for the gain.
+     - With the 1.8 kohm bleed alone the high-gain P1dB fell to -23.77 dBm
+       (ss_cold) and -23.87 dBm (ff_cold), the low-gain one to -13.40 and
+       -13.72 dBm. As built: -23.17 and -22.85 dBm, -12.72 and -12.68 dBm.
+       The p1db rows at every corner in CI.
+   * - B2
+     - The LO rule would pass by about 0.1 dB, and the span from 3 dB under
+       to 3 dB over did not shrink at the slow corners.
+     - high
+     - As B1; the quad now carries 0.33 to 0.39 mA.
+     - With the 1.8 kohm bleed alone, 3 dB under cost 1.01 dB at ss_hot. As
+       built, -0.86 to -0.97 dB under and +0.35 to +0.53 dB over at the four
+       corners (the Records page). The span at ss_hot is 1.32 dB, against
+       1.24 dB before the bleed, so the change mostly moved the nominal point;
+       the rule is met with 0.03 dB to spare at ss_hot. The crossings were
+       not run with the LO under and over.
+   * - B3
+     - The quad current follows the supply and the rppd's spread.
+     - medium
+     - None beyond B1.
+     - The mixer bench now reads the quad current from the loads' own supply
+       branch: 0.33 (ss_cold) to 0.39 mA (tt) on the extracted quad, with
+       0.33 to 0.52 mA in the bleed. A run with one bleed resistor 1% high
+       was not made.
+   * - B4
+     - In overload a cut-off quad side lets the bleed pull its source toward
+       vdd, which stresses the Gm device.
+     - medium
+     - None needed.
+     - The stress bench at ff_cold with -15 dBm in mode 01 covers every
+       device, the Gm pair included: 1.32 V (a pin-driven gate to bulk) and
+       1.2933 V drain to source with the 1.8 kohm bleed. The stress row at
+       ff_cold in CI for the built sizes.
+   * - B5
+     - Conversion gain and the band-edge rows lose margin.
+     - medium
+     - The 700 ohm loads.
+     - As built: 16.54 dB at ss_hot (16.29 dB before the bleed) and 16.02 and
+       16.04 dB at 5.15 and 5.85 GHz there (15.69 dB before). The gain rows
+       at every corner in CI. The mixer_quad row reads -3.97 to -4.94 dB
+       against at least -5.4 dB.
+   * - B6
+     - The bleed adds noise at the quad sources.
+     - low
+     - None.
+     - The noise row covers the LNA only. The channel's noise figure belongs
+       to the model, which is not built yet.
+   * - B7
+     - The IF nodes sit higher, which helps the headroom at 1.08 V.
+     - low
+     - None.
+     - IF common mode 0.78 V at ss_hot and 1.08 V at ff_cold on the mixer
+       bench (extracted quad), against 0.69 and 0.92 V before the bleed
+       (schematic mixer).
+   * - B8
+     - The two bleed resistors must match, or LO feedthrough rises.
+     - low
+     - mixer_gm is not drawn; when it is, the pair is drawn side by side.
+     - No mismatch run of the feedthrough was made.
+   * - B9
+     - The drawn quad's own row and the planted faults must be run again.
+     - low
+     - None needed.
+     - The mixer_quad configuration and the faults check in CI.
+   * - B10
+     - The plan's reason against current boosting no longer holds.
+     - low
+     - The README's table of changes from the published receiver gives the
+       bleed and its reason.
+     - Read.
+

@@ -35,12 +35,9 @@ have not changed since, and it was not run again on this one.
 LO level
 --------
 
-The gain bench with the LO 3 dB under (0.1416 V a side) and 3 dB over
-(0.2825 V) its nominal 0.2 V, against the gain at 0.2 V from the CI run of
-this landing (run A of the README). The records ran on the same circuits with
-``records/dubalmix_records.toml``, at low priority beside other work; the LO
-3 dB over at ff_cold had not finished when this page was written and was not
-run to its end.
+The gain bench with the LO 3 dB under (0.1416 V a side), at its nominal
+0.2 V and 3 dB over (0.2825 V), run with ``records/dubalmix_records.toml`` on
+this landing's circuits as committed, the mixer's current bleed included.
 
 .. list-table::
    :header-rows: 1
@@ -53,26 +50,30 @@ run to its end.
      - 12.81 dB (-2.30)
      - 15.11 dB
      - not run
-   * - this landing, extracted core, tt
-     - 17.26 dB (-1.23)
-     - 18.48 dB
-     - 18.86 dB (+0.38)
-   * - this landing, extracted core, ss_hot
-     - 15.05 dB (-1.24)
-     - 16.29 dB
-     - 16.29 dB (-0.00)
-   * - this landing, extracted core, ss_cold
-     - 17.44 dB (-0.83)
-     - 18.28 dB
-     - 18.51 dB (+0.24)
-   * - this landing, extracted core, ff_cold
-     - 17.96 dB (-1.09)
-     - 19.05 dB
-     - not run
+   * - extracted core, tt
+     - 17.34 dB (-0.86)
+     - 18.20 dB
+     - 18.74 dB (+0.53)
+   * - extracted core, ss_hot
+     - 15.57 dB (-0.97)
+     - 16.54 dB
+     - 16.89 dB (+0.35)
+   * - extracted core, ss_cold
+     - 17.47 dB (-0.74)
+     - 18.20 dB
+     - 18.72 dB (+0.52)
+   * - extracted core, ff_cold
+     - 17.55 dB (-0.71)
+     - 18.26 dB
+     - 18.77 dB (+0.51)
 
-The 1 dB aim holds for the LO 3 dB over nominal where it was run, but 3 dB
-under costs 1.09 to 1.24 dB at tt, ss_hot and ff_cold, so this record stays
-open: the quad is not switched hard enough at 0.14 V a side.
+The gain moves by at most 1 dB at every corner, with 0.03 dB to spare for
+3 dB under at ss_hot. Before the bleed the same runs gave -1.23, -1.24, -0.83
+and -1.09 dB for 3 dB under, and with a 1.8 kohm bleed alone (loads and
+degeneration unchanged) -0.87, -1.01, -0.73 and -0.71 dB, at the cost of
+0.46 dB of high-gain P1dB at ss_cold (the design notes, "Gain that followed
+the LO level"). The nominal figures here come from these record runs; CI's
+own gain runs are the README's.
 
 Band edges
 ----------

@@ -15,14 +15,21 @@ xgm_p x_p g_p s_p vss sg13_lv_nmos w=40u l=0.13u ng=10
 xgm_n x_n g_n s_n vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * differential degeneration
-* 2 x 200 ohm, in parallel with the tails' drain capacitance at 5.5 GHz
-xrdeg_p s_p s_mid vss rppd w=4u l=3.0u
-xrdeg_n s_mid s_n vss rppd w=4u l=3.0u
+* 2 x 400 ohm, in parallel with the tails' drain capacitance at 5.5 GHz
+* The RF current stays under the quad's reduced DC current up to the 1 dB point.
+xrdeg_p s_p s_mid vss rppd w=4u l=6u
+xrdeg_n s_mid s_n vss rppd w=4u l=6u
 
 * tail mirrors, 15x the 50 uA tail reference
 * L = 0.25 um halves the drain capacitance, which would otherwise bypass the degeneration at RF.
 xtail_p s_p vb_tail vss vss sg13_lv_nmos w=75u l=0.25u ng=15
 xtail_n s_n vb_tail vss vss sg13_lv_nmos w=75u l=0.25u ng=15
+
+* current bleed, 1.45 kohm from vdd to each quad source
+* The quad then carries about 0.35 of the 0.75 mA a side and switches in a narrower LO window,
+* so the gain moves less with the LO level.
+xbl_p vdd x_p vss rppd w=2u l=12u
+xbl_n vdd x_n vss rppd w=2u l=12u
 
 * estimated wire loads
 xw_xp x_p vss cparasitic c=8f

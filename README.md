@@ -154,7 +154,7 @@ the 1.32 V limit.
 | plain common-gate pair | common-gate pair with a cascode | input match no longer depends on the tank, and the cascode takes the tank swing |
 | LNA DC-coupled to the mixer | cap_cmim coupling, mixer gates biased from the bias block | separate bias points for the tank and the mixer gates |
 | NMOS varactor band tuning | two-bit switched cap_cmim bank, bits on band0 and band1 | the kit's varactor is a thick-oxide device, and the SoC drives a digital code |
-| PMOS mixer loads with current boosting | rppd loads carrying the whole Gm current | no flicker noise, and the quad needs its full current for gain and swing |
+| PMOS mixer loads with current boosting | rppd loads, and an rppd bleed from vdd to each quad source that takes about half the Gm current | no flicker noise in the loads, and a quad on less current switches in a narrower LO window, so the gain moves less with the LO level |
 | PGA gain switching after the mixer | 10 dB gain step in the LNA by current steering: the CG pair is split 20:44 and the 44 um half is sent to vdd | every later stage gains linearity from the step, and a ratio of widths holds the step over the band and the corners |
 | on-chip coils and transformer | lumped coils, Q of 10 at 5.5 GHz, a 3.1 nH tank coil with a 7.3 kohm damping rppd | the kit has no inductor model, and a loaded Q near 6 keeps the gain at the edges of each band code over the corners |
 | NMOS source-follower buffer | PMOS followers, each n-well on its source | no body effect, so about 1.5 dB more gain for the same compression |
