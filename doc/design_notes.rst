@@ -473,3 +473,17 @@ the LO peaks: with 840 ohm and the 1.8 kohm bleed, 3 dB more LO cost 1.21 dB
 at ss_hot. With the bleed in, raising the LO common mode by 35 to 85 mV moved
 the loss for 3 dB under by 0.05 dB at most. The bleed reverses a choice of the plan, which had kept the whole Gm
 current in the quad, so it had its own design review.
+
+Stability after the doubled degeneration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 2 x 400 ohm degeneration cut mu's least value at ss_cold from 1.0023 to
+1.0006 (near 34 GHz), and at slow devices, 1.32 V and -40 C it fell to 0.9993
+(stability bench, scratch runs). Above a few GHz the tails' capacitance, not
+the resistors, sets the Gm sources' impedance, and a capacitive source
+impedance gives the pair's gate a negative real part; a larger resistor damps
+it less. Series gate resistors of 10, 20 and 30 ohm raised the least mu at
+ss_cold to 1.0067, 1.0128 and 1.0187, and above about 30 ohm the minimum moved
+to the top of the sweep at some corners. The stoppers are rppd of about
+15 ohm (w = 14 um, l = 0.6 um). They cost about 0.1 dB of mixer gain.
+

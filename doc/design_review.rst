@@ -208,15 +208,17 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
    * - R17
      - mu's minimum sat at 20 GHz, the end of the sweep.
      - medium
-     - The sweep runs to 100 GHz and the bench prints where mu is least.
+     - The sweep runs to 100 GHz and the bench prints where mu is least. The
+       Gm pair's gates have about 15 ohm stoppers since its degeneration was
+       doubled (R13).
      - stability row at every corner. On the schematic mu fell steadily
        toward 1 as both ports became reactive, with no minimum inside any
        sweep. On the extracted core it has a minimum inside the sweep at every
-       corner (CI run of this landing): 1.0043 at 60 GHz (tt), 1.0043 at
-       71 GHz (ss_hot), 1.0026 at 42 GHz (ss_cold) and 1.0042 at 56 GHz
-       (ff_cold), with the least at ss_cold_high among the crossings (1.0013
-       at 40 GHz, the Records page, before the rail change of R15). The margin
-       over 1 is small at every corner.
+       corner. The doubled degeneration lowered it to 1.0006 at 34 GHz at
+       ss_cold and to 0.9993 at the ss_cold_high crossing. With the stoppers
+       (scratch runs): 1.0143 at 38 GHz (tt), 1.0142 at 38 GHz (ss_hot),
+       1.0117 at 30 GHz (ss_cold) and 1.0144 at 38 GHz (ff_cold), and at
+       least 1.0102 at the crossings (the Records page).
    * - R18
      - Margins too thin to survive the drawn core.
      - medium
@@ -388,8 +390,8 @@ scratch ``signoff sim`` runs of the whole channel on the extracted core with
      - The 700 ohm loads.
      - As built: 16.54 dB at ss_hot (16.29 dB before the bleed) and 16.02 and
        16.04 dB at 5.15 and 5.85 GHz there (15.69 dB before). The gain rows
-       at every corner in CI. The mixer_quad row reads -3.97 to -4.94 dB
-       against at least -5.4 dB.
+       at every corner in CI. The mixer_quad row reads -4.05 to -5.02 dB
+       against at least -5.4 dB, with the gate stoppers of R17.
    * - B6
      - The bleed adds noise at the quad sources.
      - low

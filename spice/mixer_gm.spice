@@ -9,10 +9,15 @@ xcin_n in_n g_n cap_cmim w=13u l=13u
 xrg_p vb_gm g_p vss rppd w=0.5u l=19u
 xrg_n vb_gm g_n vss rppd w=0.5u l=19u
 
+* gate stoppers, about 15 ohm
+* The doubled degeneration left mu at 1.0006 near 33 GHz at ss_cold; these damp it.
+xrs_p g_p gs_p vss rppd w=14u l=0.6u
+xrs_n g_n gs_n vss rppd w=14u l=0.6u
+
 * Gm pair, 0.75 mA a side
 * 40 um: modest overdrive, and less capacitance at the quad sources
-xgm_p x_p g_p s_p vss sg13_lv_nmos w=40u l=0.13u ng=10
-xgm_n x_n g_n s_n vss sg13_lv_nmos w=40u l=0.13u ng=10
+xgm_p x_p gs_p s_p vss sg13_lv_nmos w=40u l=0.13u ng=10
+xgm_n x_n gs_n s_n vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * differential degeneration
 * 2 x 400 ohm, in parallel with the tails' drain capacitance at 5.5 GHz
