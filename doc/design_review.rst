@@ -37,8 +37,8 @@ transistors, made with ``signoff sim`` or ``make corners``.
        both rows were met. The bench still prints the Gm-device current; with
        the bleed the quad's share is that current less the bleed's 0.33 to
        0.52 mA, so the P1dB rows themselves are the test. With the bleed and
-       2 x 400 ohm: high gain -23.17 dBm (ss_cold) and -22.85 dBm (ff_cold),
-       low gain -12.72 and -12.68 dBm (scratch runs, extracted core).
+       2 x 400 ohm and the gate stoppers (CI run of this landing): high gain
+       -22.87 dBm at worst (ss_cold), low gain -12.61 dBm at worst (ff_cold).
    * - R3
      - Band-bank switch nodes pulled to vdd, so no switch turns on.
      - high
@@ -148,8 +148,8 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
      - Rows of the project's own run the gain bench at 5.15 GHz in code 3 and
        5.85 GHz in code 0 at every corner (``conv_gain_band_edges``,
        ``gain_step_band_edges``). In the clean-clone CI run of this landing:
-       gain 15.69 dB (5.85 GHz, ss_hot) to 19.77 dB
-       (5.85 GHz, ff_cold), and step 10.15 to 10.45 dB at both edges and the
+       gain 15.63 dB (5.85 GHz, ss_hot) to 18.94 dB
+       (5.85 GHz, ff_cold), and step 10.15 to 10.51 dB at both edges and the
        four corners. Both rows met.
    * - R13
      - 3 dB less LO cost 2.3 dB of gain at ss_hot.
@@ -175,10 +175,11 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
        stage's offset drops out, and the replica is split evenly about that
        level by equal offset legs.
      - hysteresis row at every corner in the CI run of this landing: 4.22 dB
-       (ff_cold) to 4.72 dB (ss_hot), with the attack on its rising ramp at
+       (ff_cold) to 4.71 dB (ss_hot), with the attack on its rising ramp at
        -31.27 to -29.82 dBm. The 30-sample record under ``make corners``
-       finished 6 samples on this landing, 3.92 to 5.32 dB (the Records page);
-       the other 24 were not run to their end. Open.
+       finished 6 samples, on the circuits before the mixer's bleed, 3.92 to
+       5.32 dB (the Records page); the other 24 were not run to their end.
+       Open.
    * - R15
      - 1.374 V in the comparator at ff_cold, 1.321 and 1.323 V in the LNA and
        detector inverters, and a forward-biased n-well junction under the
@@ -193,8 +194,8 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
      - stress and forward_bias rows at ff_cold in the CI run of this landing:
        the largest oxide or drain-source voltage is
        1.32 V, the gate-to-bulk voltage of gates driven straight from a pin;
-       the largest drain-source voltage is 1.3155 V in a tank cascode
-       (1.345 V before the rail change); the largest forward bias 0.070 V.
+       the largest drain-source voltage is 1.2962 V (1.345 V in a tank
+       cascode before the rail change); the largest forward bias 0.070 V.
        Both rows met.
    * - R16
      - CG current 17% low at the ss corners.
@@ -216,7 +217,7 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
        sweep. On the extracted core it has a minimum inside the sweep at every
        corner. The doubled degeneration lowered it to 1.0006 at 34 GHz at
        ss_cold and to 0.9993 at the ss_cold_high crossing. With the stoppers
-       (scratch runs): 1.0143 at 38 GHz (tt), 1.0142 at 38 GHz (ss_hot),
+       (CI run of this landing): 1.0143 at 38 GHz (tt), 1.0142 at 38 GHz (ss_hot),
        1.0117 at 30 GHz (ss_cold) and 1.0144 at 38 GHz (ff_cold), and at
        least 1.0102 at the crossings (the Records page).
    * - R18
@@ -226,12 +227,11 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
        gain at the code edges at ss_hot trade against each other, because
        the mixer's Gm pair compresses first. The doubled degeneration of R13
        gave some P1dB back.
-     - Scratch runs on the extracted core with the bleed: high-gain P1dB
-       -23.17 dBm at ss_cold (0.83 dB of margin, against 0.69 dB before the
-       bleed), low-gain P1dB -12.72 dBm at ss_cold (1.28 dB), gain 16.54 dB
-       at ss_hot and 16.02 dB at 5.15 GHz there. NF 3.95 dB at ss_hot
-       (1.05 dB) in the CI run of the landing before the bleed, which does
-       not touch the LNA. The high-gain P1dB margin stays under 1 dB. Open.
+     - The rows in the CI run of this landing (README): high-gain P1dB
+       -22.87 dBm at ss_cold (1.13 dB of margin, against 0.69 dB before the
+       bleed and the stoppers), low-gain P1dB -12.61 dBm at ff_cold
+       (1.39 dB), NF 3.97 dB at ss_hot (1.03 dB), gain 16.21 dB at ss_hot and
+       15.63 dB at 5.85 GHz there, attack -29.68 dBm at ss_hot (2.68 dB). Met.
    * - R19
      - rppd noise in .noise unchecked.
      - low
@@ -274,20 +274,18 @@ and mixer_quad drawn, every other block schematic), whole channel, made with
        against 52.187 and 147.81 ns. An attack under the detector's ramp
        fails for want of a rise: a copy ramping from -30.5 dBm stopped with
        "never rises" at tt. CPU: the clean-clone CI run of this landing took
-       40280 s of CPU (user and system) and 111 minutes on 8 cores; a gain run
-       at tt beside it took 1149 s, so CI costs 35.1 gain runs (39.1 against
-       the 1029 s of a gain run beside an earlier, stopped CI run). Met.
+       36404 s of CPU (user and system) and 97 minutes on 8 cores; a gain run
+       at tt beside it took 1037 s, so CI costs 35.1 gain runs. Met.
    * - R22
      - Gain step and hysteresis did not track.
      - high
      - The LNA step is a width ratio; the detector's switched step is matched
        to it.
-     - Hysteresis 4.22 to 4.72 dB at 5.54 GHz over the corners (CI run of
-       this landing). At the band edges (``make corners``, the
-       Records page) the hysteresis was run at tt only on this landing: 4.42 dB
-       at both 5.15 and 5.85 GHz; the detector attack at the edges lay between
-       -31.42 and -28.57 dBm at the four corners. The band-edge hysteresis at
-       the other corners was not run to its end. Open.
+     - Hysteresis 4.22 to 4.71 dB at 5.54 GHz over the corners (CI run of
+       this landing). At the band edges (``make
+       corners``, the Records page) 4.19 to 4.51 dB at 5.15 and 5.85 GHz at
+       the four corners, and the detector attack at the edges between -31.42
+       and -28.57 dBm. Met.
    * - R23
      - The planted LNA fault edits a block that is now drawn.
      - medium
@@ -354,8 +352,10 @@ scratch ``signoff sim`` runs of the whole channel on the extracted core with
        700 ohm for the gain.
      - With the 1.8 kohm bleed alone the high-gain P1dB fell to -23.77 dBm
        (ss_cold) and -23.87 dBm (ff_cold), the low-gain one to -13.40 and
-       -13.72 dBm. As built: -23.17 and -22.85 dBm, -12.72 and -12.68 dBm.
-       The p1db rows at every corner in CI.
+       -13.72 dBm. With the resized bleed, before the gate stoppers: -23.17
+       and -22.85 dBm, -12.72 and -12.68 dBm. As built, in the CI run of this
+       landing: high gain -22.87 to -21.62 dBm, low gain -12.61 to
+       -11.10 dBm over the four corners.
    * - B2
      - The LO rule would pass by about 0.1 dB, and the span from 3 dB under
        to 3 dB over did not shrink at the slow corners.
@@ -388,9 +388,9 @@ scratch ``signoff sim`` runs of the whole channel on the extracted core with
      - Conversion gain and the band-edge rows lose margin.
      - medium
      - The 700 ohm loads.
-     - As built: 16.54 dB at ss_hot (16.29 dB before the bleed) and 16.02 and
-       16.04 dB at 5.15 and 5.85 GHz there (15.69 dB before). The gain rows
-       at every corner in CI. The mixer_quad row reads -4.05 to -5.02 dB
+     - As built, in the CI run of this landing: 16.21 dB at ss_hot (16.29 dB
+       before the bleed) and 15.76 and 15.63 dB at 5.15 and 5.85 GHz there
+       (15.69 dB before). The mixer_quad row reads -4.05 to -5.02 dB
        against at least -5.4 dB, with the gate stoppers of R17.
    * - B6
      - The bleed adds noise at the quad sources.

@@ -37,7 +37,8 @@ LO level
 
 The gain bench with the LO 3 dB under (0.1416 V a side), at its nominal
 0.2 V and 3 dB over (0.2825 V), run with ``records/dubalmix_records.toml`` on
-this landing's circuits as committed, the mixer's current bleed included.
+the circuits with the mixer's current bleed, just before the Gm pair's gate
+stoppers (commit 558fd4f).
 
 .. list-table::
    :header-rows: 1
@@ -101,19 +102,44 @@ The detector bench at 5.15 GHz in code 3 (edge 1) and 5.85 GHz in code 0
      - -30.39
      - -31.09
 
-The hysteresis bench at the band edges ran at tt only on this landing:
-4.42 dB at 5.15 GHz (attack -31.27 dBm) and 4.42 dB at 5.85 GHz (attack
--30.57 dBm), against 3 to 6 dB. The other three corners had not finished
-when this page was written and were not run to their end.
+The detector at the band edges ran on the circuits before the mixer's
+current bleed (commit 14b109a). The hysteresis bench at the band edges, against
+3 to 6 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 5.15 GHz, code 3
+     - 5.85 GHz, code 0
+   * - tt
+     - 4.42 dB (attack -31.27 dBm)
+     - 4.42 dB (attack -30.57 dBm)
+   * - ss_hot
+     - 4.51 dB (attack -30.18 dBm)
+     - 4.51 dB (attack -28.78 dBm)
+   * - ss_cold
+     - 4.51 dB (attack -30.87 dBm)
+     - 4.19 dB (attack -29.45 dBm)
+   * - ff_cold
+     - 4.37 dB (attack -30.24 dBm)
+     - 4.37 dB (attack -30.94 dBm)
+
+The tt runs are from commit 14b109a, the others from commit 558fd4f (the
+bleed, before the gate stoppers), at low priority beside other work. The
+hysteresis holds at both edges at every corner, 4.19 to 4.51 dB.
 
 Hysteresis over mismatch
 ------------------------
 
 The hysteresis bench at tt over fixed-seed mismatch samples, the first of the
-30 that ``make corners`` draws. Six samples finished on this landing:
+30 that ``make corners`` draws. Six samples finished on the circuits before
+the mixer's current bleed (commit 14b109a), which has the same LNA and
+detector:
 4.27, 3.92, 4.62, 4.26, 5.32 and 4.63 dB, against 3 to 6 dB, with attacks
 of -31.27 to -30.92 dBm. The other 24 samples were not run to their end for
-want of time, so the 30-sample record is incomplete. The first landing's
+want of time, and a rerun on the committed circuits was stopped before any
+sample finished, so the 30-sample record is incomplete. The first landing's
 record, with its older detector, gave 3.92 to 6.72 dB over 30 samples.
 
 Crossings of the ranges
@@ -124,7 +150,8 @@ ranges. ``records/dubalmix_crossings.toml`` adds four: fast devices at 1.08 V
 and 85 C (ff_hot_low), slow devices at 1.32 V and -40 C (ss_cold_high), slow
 devices against fast passives at 1.08 V and 85 C (ss_bcs), and fast devices
 against slow passives at 1.32 V and -40 C (ff_wcs). Slow and cold at the low
-supply is the lock's own ss_cold. The LNA's short benches gave:
+supply is the lock's own ss_cold. The LNA's short benches gave, on this
+landing's circuits as committed (the Gm pair's gate stoppers included):
 
 .. list-table::
    :header-rows: 1
@@ -135,35 +162,35 @@ supply is the lock's own ss_cold. The LNA's short benches gave:
      - least mu (at GHz)
      - CG current (mA)
    * - ff_hot_low
-     - 3.63
-     - -17.2
-     - 1.0057 (100)
-     - 3.34
+     - 3.61
+     - -16.8
+     - 1.0167 (100)
+     - 3.39
    * - ss_cold_high
      - 2.47
-     - -13.8
-     - 1.0013 (39.8)
-     - 3.54
+     - -13.6
+     - 1.0102 (29.9)
+     - 3.58
    * - ss_bcs
-     - 4.08
-     - -22.9
-     - 1.0053 (100)
-     - 2.80
+     - 4.04
+     - -22.0
+     - 1.0158 (100)
+     - 2.85
    * - ff_wcs
      - 2.24
-     - -11.6
-     - 1.0022 (42.2)
-     - 4.14
+     - -11.5
+     - 1.0119 (31.6)
+     - 4.19
 
-Every row holds at the crossings. The least mu at ss_cold_high, 1.0013, is
-the smallest margin of any run. The table comes from the previous landing's
-core, before the cascode gate rail moved from 0.96 to 0.988 of the supply;
-those AC benches were not run again at the crossings.
+Every row holds at the crossings. Before the stoppers, with the doubled
+degeneration, the least mu at ss_cold_high was 0.9993 at 33.5 GHz and at
+ff_wcs 1.0004, the one miss found at a crossing; the stoppers mended it (the
+design notes, "Stability after the doubled degeneration").
 
-The gain bench at the crossings on this landing (``records/dubalmix_crossings.toml``,
-at low priority beside other work; the figures were read by running
-``measure.post_gain`` on the finished run folders): 19.74 dB of high-gain
-gain with a 10.45 dB step at ss_cold_high, and 16.36 dB with a 10.10 dB step
-at ff_hot_low. The runs at ss_bcs and ff_wcs and the detector at the four
-crossings had not finished when this page was written and were not run to
-their end.
+The gain and detector benches at the crossings ran on the circuits just
+before the stoppers (commit 558fd4f); on the mixer bench the stoppers cost
+about 0.1 dB of gain, and these runs were not repeated with them. High-gain gain and step: 16.21 and 10.11 dB at
+ff_hot_low, 19.53 and 10.50 dB at ss_cold_high, 15.37 and 10.08 dB at
+ss_bcs, 19.48 and 10.41 dB at ff_wcs. Detector attack: -30.07 dBm at
+ff_hot_low, -31.12 dBm at ss_cold_high, -30.04 dBm at ss_bcs and -30.44 dBm
+at ff_wcs, against -34 to -27 dBm. Every row holds.

@@ -39,31 +39,31 @@ model's figures do not exist yet. "Worst" is the worst of tt, ss_hot (1.08 V,
 in the last column are:
 
 - A: the clean-clone CI run of this landing's circuits and benches (commit
-  14b109a, `.ci/run` with an empty HOME), which ran `signoff run` on every
-  configuration and ended SIGNOFF OPEN on `dubalmix` with only the model and controller parts open, and SIGNOFF PASS on `lna_core` and `mixer_quad`;
-- B: a scratch `signoff sim` run on the same circuits (named where it is used).
+  2f7e3dc, `.ci/run` with an empty HOME), which ran `signoff run` on every
+  configuration and ended SIGNOFF OPEN on `dubalmix` with only the model and
+  controller parts open, and SIGNOFF PASS on `lna_core` and `mixer_quad`.
 
 | row | limit | worst (corner) | range over corners | status | run |
 |---|---|---|---|---|---|
-| conversion gain, high gain, tt | at least 14 dB | 18.48 dB (tt) | | met | A |
-| conversion gain, high gain | at least 14 dB | 16.29 dB (ss_hot) | 16.29 to 19.05 dB | met | A |
-| gain step | 8 to 12 dB | 10.42 dB (ss_cold) | 10.22 to 10.42 dB | met | A |
-| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 15.69 dB (ss_hot, 5.85 GHz) | 15.69 to 19.77 dB | met | A |
-| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.45 dB (ss_cold, 5.85 GHz) | 10.15 to 10.45 dB | met | A |
-| supply power, high gain, tt | at most 18 mW | 16.33 mW (tt) | | met | A |
-| LNA noise figure, 5.5 GHz | at most 5 dB | 3.95 dB (ss_hot) | 2.29 to 3.95 dB | met | A |
+| conversion gain, high gain, tt | at least 14 dB | 17.99 dB (tt) | | met | A |
+| conversion gain, high gain | at least 14 dB | 16.21 dB (ss_hot) | 16.21 to 18.18 dB | met | A |
+| gain step | 8 to 12 dB | 10.47 dB (ss_cold) | 10.22 to 10.47 dB | met | A |
+| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 15.63 dB (ss_hot, 5.85 GHz) | 15.63 to 18.94 dB | met | A |
+| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.51 dB (ss_cold, 5.85 GHz) | 10.15 to 10.51 dB | met | A |
+| supply power, high gain, tt | at most 18 mW | 16.34 mW (tt) | | met | A |
+| LNA noise figure, 5.5 GHz | at most 5 dB | 3.97 dB (ss_hot) | 2.31 to 3.97 dB | met | A |
 | S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -11.97 dB (ff_cold) | -21.35 to -11.97 dB | met | A |
-| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0026 (ss_cold, 42 GHz) | 1.0026 to 1.0043 | met | A |
-| input P1dB, high gain | at least -24 dBm | -23.31 dBm (ss_cold) | -23.31 to -22.60 dBm | met | A |
-| input P1dB, low gain | at least -14 dBm | -12.88 dBm (tt, ss_cold) | -12.88 to -12.20 dBm | met | A |
-| detector attack | -34 to -27 dBm | -29.68 dBm (ss_hot) | -31.46 to -29.68 dBm | met | A |
-| detector attack, mismatch at tt | -34 to -27 dBm | -30.42 dBm | -32.17 to -30.42 dBm over 30 samples | met | A |
-| release below attack | 3 to 6 dB | 4.72 dB (ss_hot) | 4.22 to 4.72 dB | met | A |
+| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0117 (ss_cold, 30 GHz) | 1.0117 to 1.0144 | met | A |
+| input P1dB, high gain | at least -24 dBm | -22.87 dBm (ss_cold) | -22.87 to -21.62 dBm | met | A |
+| input P1dB, low gain | at least -14 dBm | -12.61 dBm (ff_cold) | -12.61 to -11.10 dBm | met | A |
+| detector attack | -34 to -27 dBm | -29.68 dBm (ss_hot) | -31.12 to -29.68 dBm | met | A |
+| detector attack, mismatch at tt | -34 to -27 dBm | -30.07 dBm | -31.82 to -30.07 dBm over 30 samples | met | A |
+| release below attack | 3 to 6 dB | 4.22 dB (ff_cold) | 4.22 to 4.71 dB | met | A |
 | low-gain state entered after the step | at most 100 ns | 52.19 ns | 52.19 ns at every corner | met | A |
 | low-gain state held after entry | at least 100 ns | 147.81 ns | 147.81 ns at every corner | met | A |
 | largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.32 V (ff_cold) | | met | A |
 | largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | | met | A |
-| two-tone IIP3, low gain (stretch) | at least 0 dBm | -4.16 dBm (tt) | | missed (stretch) | A |
+| two-tone IIP3, low gain (stretch) | at least 0 dBm | -3.70 dBm (tt) | | missed (stretch) | A |
 | model against transistors | within 1 dB | | | not built | |
 | dynamic range in 20 MHz, model (stretch) | at least 70 dB | | | not built | |
 | controller bench, reset test, flow | | | | not built | |
@@ -71,24 +71,26 @@ in the last column are:
 The held time is the rest of the 250 ns run after entry: no toggle was seen
 in it. The largest stress figure, exactly 1.32 V, is the gate-to-bulk voltage
 of gates driven straight from a pin; the largest drain-source voltage is
-1.3155 V in a tank cascode. Each drawn cell passes its own sign-off
+1.2962 V. Each drawn cell passes its own sign-off
 (`signoff/lna_core.toml`, `signoff/mixer_quad.toml`) in run A: zero DRC
-errors, an LVS match, and its row met at the four corners (LNA gain 22.77 to 24.08 dB against at least 18.5 dB, mixer gain -4.83 to -3.55 dB against at least -5.4 dB).
+errors, an LVS match, and its row met at the four corners (LNA gain 22.71 to 23.99 dB against at least 18.5 dB, mixer gain -5.02 to -4.05 dB against at least -5.4 dB).
 
-The margins that stay under 1 dB: the high-gain P1dB at ss_cold (0.69 dB)
-and the least mu (1.0026, a margin of 0.26%). The detector's reading is one
-comparator decision, so it moves in steps of 0.35 dB of ramp.
+The gain moves by at most 1 dB with the LO 3 dB under or over its nominal
+level at every corner, by 0.97 dB at ss_hot for 3 dB under (the Records page,
+scratch runs just before the Gm pair's gate stoppers). The margins that stay
+small: that LO figure, the LNA noise figure at ss_hot (1.03 dB), and the least
+mu (1.0117). The detector's reading is one comparator decision, so it moves in
+steps of 0.35 dB of ramp.
 
 ### CPU time
 
 CI's CPU time is a budget counted in runs of the gain bench at tt (the design
-review, R21). Run A printed "CI CPU time: 40039.975 s user, 240.197 s system, 6677.025 s wall", that is 40280 s of CPU.
+review, R21). Run A printed "CI CPU time: 36192.301 s user, 211.227 s system, 5825.202 s wall", that is 36404 s of CPU.
 One gain run at tt (`signoff sim signoff/dubalmix.toml gain --corner tt
---at edge=0`, timed with `/usr/bin/time`) took 1149 s of CPU beside it
+--at edge=0`, timed with `/usr/bin/time`) took 1037 s of CPU beside it
 on the same 8-core machine, so CI costs 35.1 gain runs against a budget of
-45. A gain run started beside an earlier CI run of the same circuits, which was
-stopped (design notes), took 1029 s; against that figure CI costs 39.1 gain
-runs. The two gain runs differ by 12%, so the ratio is known to about that.
+45. Two gain runs beside earlier CI runs took 1029 and 1149 s, so the ratio
+is known to about 10%.
 
 ## Use
 
@@ -173,26 +175,27 @@ into figures, and `tests/` holds its tests.
 CPU time of the benches on this landing, on this 8-core machine. The CPU
 column is user plus system time of one `signoff sim` run (extraction of the
 two drawn cells included), timed with `/usr/bin/time` in scratch runs beside
-six to nine other simulations; where a bench was not timed so, the column
-says so. The wall column is the time of each run in run A, where eight or
+six to nine other simulations, on the circuits before the mixer's current
+bleed except for the gain run beside run A; where a bench was not timed so,
+the column says so. The wall column is the time of each run in run A, where eight or
 nine simulations shared the eight cores. The last column counts the runs of
 each bench in CI.
 
 | bench | analysis | CPU time of one run | wall time a run in A | runs in CI |
 |---|---|---|---|---|
-| gain | 235 ns transient, controller in the loop | 986 s at tt; 1029 s and 1149 s beside two CI runs | 17 to 22 min | 12, and 1 for the planted fault |
-| p1db | 8 transients of 50 ns | not timed alone | 26 to 29 min | 4 |
+| gain | 235 ns transient, controller in the loop | 986 s at tt; 1037 s beside run A, 1029 s and 1149 s beside two earlier CI runs | 11 to 20 min | 12, and 1 for the planted fault |
+| p1db | 8 transients of 50 ns | not timed alone | 22 to 25 min | 4 |
 | s11 | AC in 4 codes and 2 states | 16 s for the three AC benches at tt | 0.3 to 0.4 min | 4 |
-| stability | AC, 0.1 to 100 GHz, 16 sweeps | (with s11) | 0.4 to 0.7 min | 4 |
+| stability | AC, 0.1 to 100 GHz, 16 sweeps | (with s11) | 0.6 to 0.7 min | 4 |
 | noise | noise at 5.5 GHz | (with s11) | under 0.1 min | 4 |
-| detector | 149 ns ramp, relative tolerance 1e-3 | 378 s at tt | 6 to 8 min | 34 (4 corners, 30 samples) |
-| hysteresis | 363 ns ramp up and down, relative tolerance 1e-3 | 853 s at tt | 14 to 15 min | 4 |
-| adapt | 250 ns step, relative tolerance 1e-3 | 755 s at tt | 10 to 13 min | 4 |
-| two_tone | 250 ns, two tones | not timed alone | 27 min | 1 |
-| stress | 30 ns at -15 dBm | 278 s at ff_cold | 6 min | 1 |
+| detector | 149 ns ramp, relative tolerance 1e-3 | 378 s at tt | 5 to 7 min | 34 (4 corners, 30 samples) |
+| hysteresis | 363 ns ramp up and down, relative tolerance 1e-3 | 853 s at tt | 13 to 14 min | 4 |
+| adapt | 250 ns step, relative tolerance 1e-3 | 755 s at tt | 10 to 11 min | 4 |
+| two_tone | 250 ns, two tones | not timed alone | 24 min | 1 |
+| stress | 30 ns at -15 dBm | 278 s at ff_cold | 5 min | 1 |
 
-The p1db bench at ff_cold (28.8 minutes of its 30 in run A) and the two-tone
-bench (26.8 minutes) come nearest their time-outs: a machine slower per core,
+The p1db bench (up to 24.7 minutes of its 30 in run A) and the two-tone
+bench (23.7 minutes) come nearest their time-outs: a machine slower per core,
 or other work at full priority beside CI, would stop them.
 
 ## Layout
