@@ -16,8 +16,9 @@ dubalmix gain: conversion gain in forced high and low gain, -50 dBm at 5.54 GHz 
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
 
-* supply and reference
-vsupply vdd 0 {vdd}
+* supply through 0.1 ohm, and reference
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
 iiref vdd iref 50u
 
 * antenna: 100 ohm differential, -50 dBm available, pad estimate 80 fF a side
@@ -44,11 +45,16 @@ rif if_p if_n 10k
 * the low-gain window is placed from that gain_state edge by the post script.
 vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk csrc clk 50
-vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
-vband0 band0 0 {edge == 2 ? 0 : vdd}
-vband1 band1 0 {edge == 1 ? vdd : 0}
-vmode0 mode0 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
-vmode1 mode1 0 pwl(0 0 100n 0 100.1n {vdd})
+vrst rst_n_drive 0 pwl(0 0 5n 0 5.1n {vdd})
+rrst rst_n_drive rst_n 1k
+vband0 band0_drive 0 {edge == 2 ? 0 : vdd}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {edge == 1 ? vdd : 0}
+rband1 band1_drive band1 1k
+vmode0 mode0_drive 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+rmode0 mode0_drive mode0 1k
+vmode1 mode1_drive 0 pwl(0 0 100n 0 100.1n {vdd})
+rmode1 mode1_drive mode1 1k
 
 .control
 set num_threads=1

@@ -12,7 +12,8 @@ vload vdd vdd_load 0
 xbuffer mix_p mix_n if_p if_n vb_sf vb_sink vdd 0 buffer
 xbias iref vb_cg vb_gm vb_tail vb_lo vb_sf vb_sink vb_det ib_det vdd 0 bias
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
 iiref vdd iref 50u
 * the detector's bias sink has no detector here, so its drain is held at a level the detector gives it
 vdet ib_det 0 0.6

@@ -6,7 +6,8 @@ dubalmix noise: LNA noise figure at 5.5 GHz, code 1, high gain, loaded by the mi
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 lna_low ref_low clk cmp tank_p tank_n iref vdd 0 channel
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
 iiref vdd iref 50u
 
 * 100 ohm differential source at 290 K, pad estimate 80 fF a side
@@ -22,10 +23,14 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 rif if_p if_n 10k
 vclk clk 0 0
-vband0 band0 0 {vdd}
-vband1 band1 0 0
-vlow lna_low 0 0
-vref ref_low 0 0
+vband0 band0_drive 0 {vdd}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 0
+rband1 band1_drive band1 1k
+vlow lna_low_drive 0 0
+rlow lna_low_drive lna_low 1k
+vref ref_low_drive 0 0
+rref ref_low_drive ref_low 1k
 
 .control
 set num_threads=1

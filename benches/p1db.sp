@@ -7,7 +7,11 @@ dubalmix p1db: input 1 dB compression in both gain states, 5.54 GHz against a 5.
 .param amplitude=1m low_level=0
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 lna_low ref_low clk cmp tank_p tank_n iref vdd 0 channel
 
-vsupply vdd 0 {vdd}
+* supply and held pins with a source impedance
+* Ideal sources there stopped this bench at the 12 ns clock edge with "timestep too small" on
+* their branch currents. 0.1 ohm and 1 kohm, of the order of a real supply and pin driver, remove it.
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
 iiref vdd iref 50u
 
 * antenna, 100 ohm differential; the source EMF a side equals the matched differential amplitude
@@ -28,11 +32,15 @@ rif if_p if_n 10k
 vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk csrc clk 50
 
-* forced states, held static as the controller holds them
-vband0 band0 0 {vdd}
-vband1 band1 0 0
-vlow lna_low 0 {low_level}
-vref ref_low 0 {low_level}
+* forced states, held static as the controller holds them, through 1 kohm
+vband0 band0_drive 0 {vdd}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 0
+rband1 band1_drive band1 1k
+vlow lna_low_drive 0 {low_level}
+rlow lna_low_drive lna_low 1k
+vref ref_low_drive 0 {low_level}
+rref ref_low_drive ref_low 1k
 
 .control
 set num_threads=1

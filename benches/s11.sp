@@ -7,7 +7,8 @@ dubalmix s11: input match at 100 ohm differential in every band code and gain st
 .param band0_level=0 band1_level=0 low_level=0
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 lna_low ref_low clk cmp tank_p tank_n iref vdd 0 channel
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
 iiref vdd iref 50u
 
 * differential test voltage behind ideal coupling, pad estimate 80 fF a side
@@ -27,10 +28,14 @@ rif if_p if_n 10k
 vclk clk 0 0
 
 * the controller holds these static in a forced state
-vband0 band0 0 {band0_level}
-vband1 band1 0 {band1_level}
-vlow lna_low 0 {low_level}
-vref ref_low 0 {low_level}
+vband0 band0_drive 0 {band0_level}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {band1_level}
+rband1 band1_drive band1 1k
+vlow lna_low_drive 0 {low_level}
+rlow lna_low_drive lna_low 1k
+vref ref_low_drive 0 {low_level}
+rref ref_low_drive ref_low 1k
 
 .control
 set num_threads=1

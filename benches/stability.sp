@@ -7,7 +7,8 @@ dubalmix stability: Edwards-Sinsky mu of the LNA from 0.1 to 20 GHz, every code 
 .param band0_level=0 band1_level=0 low_level=0 drive_in=1 drive_out=0
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 lna_low ref_low clk cmp tank_p tank_n iref vdd 0 channel
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
 iiref vdd iref 50u
 cpad_p rf_p 0 80f
 cpad_n rf_n 0 80f
@@ -24,10 +25,14 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 rif if_p if_n 10k
 vclk clk 0 0
-vband0 band0 0 {band0_level}
-vband1 band1 0 {band1_level}
-vlow lna_low 0 {low_level}
-vref ref_low 0 {low_level}
+vband0 band0_drive 0 {band0_level}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {band1_level}
+rband1 band1_drive band1 1k
+vlow lna_low_drive 0 {low_level}
+rlow lna_low_drive lna_low 1k
+vref ref_low_drive 0 {low_level}
+rref ref_low_drive ref_low 1k
 
 .control
 set num_threads=1

@@ -8,7 +8,8 @@ dubalmix two_tone: third-order intercept in forced low gain, 5.540 and 5.545 GHz
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
 iiref vdd iref 50u
 
 * two tones of -20 dBm each, summed a side
@@ -31,11 +32,16 @@ rif if_p if_n 10k
 
 vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk csrc clk 50
-vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
-vband0 band0 0 {vdd}
-vband1 band1 0 0
-vmode0 mode0 0 0
-vmode1 mode1 0 {vdd}
+vrst rst_n_drive 0 pwl(0 0 5n 0 5.1n {vdd})
+rrst rst_n_drive rst_n 1k
+vband0 band0_drive 0 {vdd}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 0
+rband1 band1_drive band1 1k
+vmode0 mode0_drive 0 0
+rmode0 mode0_drive mode0 1k
+vmode1 mode1_drive 0 {vdd}
+rmode1 mode1_drive mode1 1k
 
 .control
 set num_threads=1

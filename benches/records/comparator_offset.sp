@@ -4,7 +4,8 @@ comparator offset: input-referred trip point of the clocked comparator on a slow
 .param common=0.45
 xdut inp inn clk out vdd 0 comparator
 
-vsupply vdd 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
 
 * differential ramp from -8 mV to +8 mV over 800 ns, 0.2 mV a clock
 bdiff vin_mv 0 v = time < 50n ? -8 : -8 + 2e7 * (time - 50n)
