@@ -6,7 +6,8 @@ RECORDS := records/dubalmix_records.toml
 CROSSINGS := records/dubalmix_crossings.toml
 CROSSING_CORNERS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
 CORNERS := tt,ss_hot,ss_cold,ff_cold
-BENCHES := gain p1db s11 stability noise detector hysteresis adapt two_tone stress
+BENCHES := gain p1db s11 stability noise detector hysteresis adapt two_tone
+STRESS := signoff/dubalmix_stress.toml
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -38,6 +39,7 @@ typical: build gds
 corners: build gds
 	@echo "make corners: every bench at four corners, then the records; about 6 CPU hours"
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners | tee build/corners.log
+	$(SIGNOFF) sim $(STRESS) stress --corner ff_cold,ss_cold_high,ff_wcs -j $(JOBS) --out build/corners_stress | tee build/corners_stress.log
 	$(SIGNOFF) sim $(RECORDS) detector hysteresis --corner $(CORNERS) --at edge=1,2 --samples 0 -j $(JOBS) --out build/records_edges | tee build/records_edges.log
 	$(SIGNOFF) sim $(RECORDS) lo_level --corner $(CORNERS) --at lo_amp=0.1416,0.2,0.2825 --samples 0 -j $(JOBS) --out build/records_lo | tee build/records_lo.log
 	$(SIGNOFF) sim $(RECORDS) hysteresis comparator_offset --corner tt --samples 30 -j $(JOBS) --out build/records_mismatch | tee build/records_mismatch.log

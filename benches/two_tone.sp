@@ -1,13 +1,15 @@
-dubalmix two_tone: third-order intercept in forced low gain, 5.540 and 5.545 GHz at -20 dBm each
+dubalmix two_tone: third-order intercept in low gain, 5.540 and 5.545 GHz at -20 dBm each
 .include "$ROOT/spice/coil.spice"
 .include "$ROOT/spice/lna.spice"
 .include "$ROOT/spice/mixer.spice"
 .include "$ROOT/spice/channel.spice"
-.include "$ROOT/spice/agc_ctrl_cosim.spice"
-.include "$ROOT/spice/dubalmix.spice"
 
-xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
+* The analog channel with the low-gain state held from the start, as the controller holds it in
+* mode 10. With the controller in the loop the state changed only at the 42 ns clock edge, after
+* 37 ns of compressed high gain, and the buffer's 40 ns coupling transient lay in the window.
+xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 lna_low ref_low clk cmp tank_p tank_n iref vdd 0 channel
 
+* supply through 0.1 ohm, and reference
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
 iiref vdd iref 50u
@@ -29,40 +31,42 @@ rlo_n lsrc_n lo_n 50
 cif_p if_p 0 1p
 cif_n if_n 0 1p
 rif if_p if_n 10k
-
 vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk csrc clk 50
-vrst rst_n_drive 0 pwl(0 0 5n 0 5.1n {vdd})
-rrst rst_n_drive rst_n 1k
+
+* code 1 and the low-gain state, held through 1 kohm
 vband0 band0_drive 0 {vdd}
 rband0 band0_drive band0 1k
 vband1 band1_drive 0 0
 rband1 band1_drive band1 1k
-vmode0 mode0_drive 0 0
-rmode0 mode0_drive mode0 1k
-vmode1 mode1_drive 0 {vdd}
-rmode1 mode1_drive mode1 1k
+vlow lna_low_drive 0 {vdd}
+rlow lna_low_drive lna_low 1k
+vref ref_low_drive 0 {vdd}
+rref ref_low_drive ref_low 1k
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(if_p) v(if_n) v(gain_state) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xdut.xchannel.xlna.xlt_p.l1[i]
-tran 2p 250n 0 4p
+save v(if_p) v(if_n) v(tank_p) @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xdut.xlna.xlt_p.l1[i]
+
+* The window opens three buffer coupling time constants (3 x 40 ns) after the tones start,
+* and holds one period of the 5 MHz tone spacing.
+tran 2p 320n 0 4p
 
 * bias before the signal settles, to compare across benches
-meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n
-meas tran gm_current avg @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=15n to=20n
-meas tran tank_current avg @l.xdut.xchannel.xlna.xlt_p.l1[i] from=15n to=20n
+meas tran tank_dc_v avg v(tank_p) from=15n to=20n
+meas tran gm_current avg @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] from=15n to=20n
+meas tran tank_current avg @l.xdut.xlna.xlt_p.l1[i] from=15n to=20n
 let gm_ma = gm_current * 1000
 let tank_ma = tank_current * 1000
 echo gm_current_ma = $&gm_ma
 echo tank_current_ma = $&tank_ma
-meas tran state_lg find v(gain_state) at=45n
 wrdata two_tone.dat v(if_p) v(if_n)
 echo "p_in_dbm = -20" > two_tone.txt
 echo "f1_if_hz = 40e6" >> two_tone.txt
 echo "f2_if_hz = 45e6" >> two_tone.txt
-echo "t_settle = 50e-9" >> two_tone.txt
+echo "t_settle = 120e-9" >> two_tone.txt
+echo "t_shift = 25e-9" >> two_tone.txt
 .endc
 .end

@@ -654,7 +654,7 @@ def test_post_adapt_failures(tmp_path):
 # Post commands: two tones
 
 def make_two_tone(folder, im3_low, im3_high, end=470e-9):
-    write_settings(folder / "two_tone.txt", p_in_dbm=-20, f1_if_hz=40e6, f2_if_hz=45e6, t_settle=50e-9)
+    write_settings(folder / "two_tone.txt", p_in_dbm=-20, f1_if_hz=40e6, f2_if_hz=45e6, t_settle=50e-9, t_shift=25e-9)
     t = jittered_time(end, 0.25e-9)
     tone = lambda frequency, phase: np.cos(2 * np.pi * frequency * t + phase)  # noqa: E731
     v_if = 0.1 * tone(40e6, 0.1) + 0.1 * tone(45e6, 0.5) + im3_low * tone(35e6, 1.0) + im3_high * tone(50e6, 2.0)
@@ -668,6 +668,29 @@ def test_post_two_tone(tmp_path, im3_low, im3_high):
     assert code == 0, stderr
     assert figures["iip3_lg_dbm"] == pytest.approx(-10, abs=0.05)
     assert figures["im3_dbc"] == pytest.approx(-20, abs=0.1)
+    assert figures["iip3_lg_early_dbm"] == pytest.approx(-10, abs=0.05)
+
+
+def test_post_two_tone_settling(tmp_path):
+    # a lower product that dies out before the window reads only in the window one IF period earlier
+    make_two_tone(tmp_path, 0.01, 0.005, end=320e-9)
+    write_settings(tmp_path / "two_tone.txt", p_in_dbm=-20, f1_if_hz=40e6, f2_if_hz=45e6, t_settle=120e-9, t_shift=25e-9)
+    rows = [line.split() for line in (tmp_path / "two_tone.dat").read_text().splitlines()[1:]]
+    t = np.array([float(row[0]) for row in rows])
+    extra = np.where(t < 115e-9, 0.02, 0.0) * np.cos(2 * np.pi * 35e6 * t + 1.0)
+    v_p = np.array([float(row[1]) for row in rows]) + extra / 2
+    v_n = np.array([float(row[2]) for row in rows]) - extra / 2
+    write_wrdata(tmp_path / "two_tone.dat", {"time": t, "v(if_p)": v_p, "v(if_n)": v_n})
+    code, figures, stderr = run_post("two_tone", tmp_path)
+    assert code == 0, stderr
+    assert figures["iip3_lg_dbm"] == pytest.approx(-10, abs=0.05)
+    assert figures["iip3_lg_early_dbm"] < -10.3
+
+
+def test_post_two_tone_without_shift(tmp_path):
+    make_two_tone(tmp_path, 0.01, 0.005)
+    write_settings(tmp_path / "two_tone.txt", p_in_dbm=-20, f1_if_hz=40e6, f2_if_hz=45e6, t_settle=50e-9)
+    assert_failed(*run_post("two_tone", tmp_path), "iip3_lg_dbm")
 
 
 def test_post_two_tone_short_run(tmp_path):
