@@ -6,6 +6,10 @@ dubalmix adapt: automatic mode, input step from -50 to -15 dBm at 50 ns
 .include "$ROOT/spice/agc_ctrl_cosim.spice"
 .include "$ROOT/spice/dubalmix.spice"
 
+* time step, for the convergence check
+.param max_step=4e-12
+.csparam max_step={max_step}
+
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
 
 vsupply supply 0 {vdd}
@@ -50,7 +54,13 @@ save v(gain_state) v(xdut.cmp) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm
 * A relative tolerance of 1e-3 for this transient, as in the detector bench, halves its CPU time;
 * the design review (R21) gives the figures read with both tolerances.
 option reltol=1e-3
-tran 2p 250n 0 4p
+* The controller's output bridges are ideal sources, and without these tolerances the transient
+* stops with "timestep too small" on their branches at the first clock after reset.
+option abstol=1e-10 chgtol=1e-15
+* Trapezoidal integration, because gear's numerical damping at 5.5 GHz takes about 0.1 dB off the
+* tank and the detector's stages at a 4 ps step, which is a comparator decision on the attack.
+option method=trap
+tran 2p 250n 0 $&max_step
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n

@@ -12,15 +12,19 @@ dubalmix detector: attack threshold on a rising ramp of 0.35 dB a clock, forced 
 .param f_lo={f_rf - 40e6}
 
 * ramp at 0.35 dB a clock from p_start at 20 ns to p_end
-* At 5.54 GHz the ramp spans -33 to -28.5 dBm, inside the limits of -34 and -27 dBm and about the
-* attacks over the corners and mismatch (-32.1 to -29.7 dBm), which halves the run against the whole
+* At 5.54 GHz the ramp spans -33 to -28 dBm, inside the limits of -34 and -27 dBm and about the
+* attacks over the corners and mismatch (-31.5 to -29.0 dBm), which halves the run against the whole
 * range at the same rate. An attack outside the ramp fails: one under p_start has the comparator
 * high before t_start, so no rise is found, and one over p_end finds no crossing before the run
 * ends. The ramp can therefore fail an attack that the limits would pass, never the reverse.
 * The band edges, which are records, ramp from -34 to -25 dBm.
 .param p_start={edge == 0 ? -33 : -34}
-.param p_end={edge == 0 ? -28.5 : -25}
+.param p_end={edge == 0 ? -28 : -25}
 .csparam t_stop={20e-9 + (p_end - p_start) / 3.5e7}
+
+* time step, for the convergence check
+.param max_step=4e-12
+.csparam max_step={max_step}
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
 
@@ -72,7 +76,13 @@ save v(xdut.cmp) v(p_dbm) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_
 * benches, halves its CPU time. The attack is read at a comparator decision, so to one clock of
 * ramp (0.35 dB); the design review (R21) gives the attacks read with both tolerances.
 option reltol=1e-3
-tran 2p $&t_stop 0 4p
+* The controller's output bridges are ideal sources, and without these tolerances the transient
+* stops with "timestep too small" on their branches at the first clock after reset.
+option abstol=1e-10 chgtol=1e-15
+* Trapezoidal integration, because gear's numerical damping at 5.5 GHz takes about 0.1 dB off the
+* tank and the detector's stages at a 4 ps step, which is a comparator decision on the attack.
+option method=trap
+tran 2p $&t_stop 0 $&max_step
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n

@@ -6,9 +6,13 @@ dubalmix gain: conversion gain in forced high and low gain, -50 dBm at 5.54 GHz 
 .include "$ROOT/spice/agc_ctrl_cosim.spice"
 .include "$ROOT/spice/dubalmix.spice"
 
-* band: 0 for 5.54 GHz in code 1, 1 for 5.15 GHz in code 3, 2 for 5.85 GHz in code 0
-.param edge=0
-.param f_rf={edge == 1 ? 5.15e9 : edge == 2 ? 5.85e9 : 5.54e9}
+* edge: 0 for 5.54 GHz in code 1, 1 for 5.15 GHz in code 3, 2 for 5.85 GHz in code 0
+* f_test and code, where set (above 0 and from 0 to 3), replace the edge's frequency and code
+.param edge=0 f_test=0 code=-1
+.param f_edge={edge == 1 ? 5.15e9 : edge == 2 ? 5.85e9 : 5.54e9}
+.param code_edge={edge == 1 ? 3 : edge == 2 ? 0 : 1}
+.param f_rf={f_test > 0 ? f_test : f_edge}
+.param band_code={code >= 0 ? code : code_edge}
 .param f_lo={f_rf - 40e6}
 
 * LO amplitude a side, 0.2 V nominal; the LO record runs it 3 dB under and over
@@ -47,9 +51,9 @@ vclk csrc 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 rclk csrc clk 50
 vrst rst_n_drive 0 pwl(0 0 5n 0 5.1n {vdd})
 rrst rst_n_drive rst_n 1k
-vband0 band0_drive 0 {edge == 2 ? 0 : vdd}
+vband0 band0_drive 0 {band_code == 1 || band_code == 3 ? vdd : 0}
 rband0 band0_drive band0 1k
-vband1 band1_drive 0 {edge == 1 ? vdd : 0}
+vband1 band1_drive 0 {band_code >= 2 ? vdd : 0}
 rband1 band1_drive band1 1k
 vmode0 mode0_drive 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 rmode0 mode0_drive mode0 1k

@@ -1,4 +1,4 @@
-dubalmix hysteresis: attack on a rising ramp in high gain, release on a falling ramp in low gain
+dubalmix hysteresis: attack and release thresholds, each read on a ramp through it both ways
 .include "$ROOT/spice/coil.spice"
 .include "$ROOT/spice/lna.spice"
 .include "$ROOT/spice/mixer.spice"
@@ -11,17 +11,29 @@ dubalmix hysteresis: attack on a rising ramp in high gain, release on a falling 
 .param f_rf={edge == 1 ? 5.15e9 : edge == 2 ? 5.85e9 : 5.54e9}
 .param f_lo={f_rf - 40e6}
 
-* ramp up from -33.5 dBm at 20 ns to p_top, then down from p_fall to p_end, 0.35 dB each 10 ns clock
-* The rising ramp holds the attacks over the corners and mismatch, -32.5 to -29.5 dBm. At the top
-* the input steps down to p_fall, so the falling ramp spans only the releases, from 2 dB over the
-* highest (-34.3 dBm at ss_hot) to 6 dB under the lowest attack, at the same rate through the
-* threshold. The band edges, which are records, span more.
-.param p_low=-33.5
-.param p_top={edge == 0 ? -28.5 : -27}
-.param p_fall={edge == 0 ? -32 : p_top}
-.param p_end={edge == 0 ? -39 : -39.5}
-.param t_top={20e-9 + (p_top - p_low) / 3.5e7}
-.csparam t_stop={t_top + (p_fall - p_end) / 3.5e7}
+* windows: attack rising then falling in high gain, release falling then rising in low gain
+* Each threshold is read once each way at 0.35 dB a clock and the two readings averaged, so the
+* detector's lag cancels. The windows hold the thresholds over the corners and mismatch with room
+* for the lag each way. A threshold outside its window fails in the post script.
+* At the band edges, which are records, the thresholds spread further and the release window
+* starts with a step up to r_start.
+.param rate=3.5e7
+.param a_low={edge == 0 ? -33.9 : -33.4}
+.param a_high={edge == 0 ? -28.2 : -27.5}
+.param r_start={edge == 0 ? a_low : -32.5}
+.param r_low={edge == 0 ? -38 : -39}
+.param r_high={edge == 0 ? -33.2 : -32}
+.param t_top={20e-9 + (a_high - a_low) / rate}
+.param t_foot={t_top + (a_high - a_low) / rate}
+.param t_bottom={t_foot + 0.1e-9 + (r_start - r_low) / rate}
+.param t_end={t_bottom + (r_high - r_low) / rate}
+.csparam top_time={t_top}
+.csparam bottom_time={t_bottom}
+.csparam t_stop={t_end}
+
+* time step, for the convergence check
+.param max_step=4e-12
+.csparam max_step={max_step}
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
 
@@ -31,7 +43,7 @@ rsupply supply vdd 0.1
 iiref vdd iref 50u
 
 * antenna: 100 ohm differential, pad estimate 80 fF a side
-bpower p_dbm 0 v = time < 20n ? {p_low} : time < {t_top} ? {p_low} + 3.5e7 * (time - 20n) : {p_fall} - 3.5e7 * (time - {t_top})
+vpower p_dbm 0 pwl(0 {a_low} 20n {a_low} {t_top} {a_high} {t_foot} {a_low} {t_foot + 0.1e-9} {r_start} {t_bottom} {r_low} {t_end} {r_high})
 brf_p src_p 0 v = sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * {f_rf} * time)
 brf_n src_n 0 v = -sqrt(0.2) * pow(10, v(p_dbm) / 20) * sin(6.283185307 * {f_rf} * time)
 rrf_p src_p rf_p 50
@@ -60,13 +72,13 @@ rband0 band0_drive band0 1k
 vband1 band1_drive 0 {edge == 1 ? vdd : 0}
 rband1 band1_drive band1 1k
 
-* mode 01 on the way up, 10 from 30 ns before the top
-* The state follows the mode after the controller's three-clock synchroniser, so the
-* gain_state edge comes near the top of the ramp. The post script searches the attack
-* before that edge and the release from a settling time after it.
-vmode0 mode0_drive 0 pwl(0 {vdd} {t_top - 30e-9} {vdd} {t_top - 29.9e-9} 0)
+* mode 01 for the attack, 10 for the release
+* The state follows a mode change about 36 ns later, through the controller's synchroniser, so
+* the mode changes 40 ns before the attack window's foot.
+.param t_mode={t_foot - 40e-9}
+vmode0 mode0_drive 0 pwl(0 {vdd} {t_mode} {vdd} {t_mode + 0.1e-9} 0)
 rmode0 mode0_drive mode0 1k
-vmode1 mode1_drive 0 pwl(0 0 {t_top - 30e-9} 0 {t_top - 29.9e-9} {vdd})
+vmode1 mode1_drive 0 pwl(0 0 {t_mode} 0 {t_mode + 0.1e-9} {vdd})
 rmode1 mode1_drive mode1 1k
 
 .control
@@ -77,7 +89,13 @@ save v(xdut.cmp) v(p_dbm) v(vdd) v(gain_state) v(xdut.tank_p) @n.xdut.xchannel.x
 * A relative tolerance of 1e-3 for this transient, as in the detector bench, halves its CPU time;
 * the design review (R21) gives the figures read with both tolerances.
 option reltol=1e-3
-tran 2p $&t_stop 0 4p
+* The controller's output bridges are ideal sources, and without these tolerances the transient
+* stops with "timestep too small" on their branches at the first clock after reset.
+option abstol=1e-10 chgtol=1e-15
+* Trapezoidal integration, because gear's numerical damping at 5.5 GHz takes about 0.1 dB off the
+* tank and the detector's stages at a 4 ps step, which is a comparator decision on the attack.
+option method=trap
+tran 2p $&t_stop 0 $&max_step
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n
@@ -89,7 +107,9 @@ echo gm_current_ma = $&gm_ma
 echo tank_current_ma = $&tank_ma
 let threshold = v(vdd)[0] / 2
 wrdata hysteresis.dat v(xdut.cmp) v(p_dbm) v(gain_state)
-echo "t_start = 25e-9" > hysteresis.txt
+echo "t_start = 20e-9" > hysteresis.txt
+echo "t_top = $&top_time" >> hysteresis.txt
+echo "t_bottom = $&bottom_time" >> hysteresis.txt
 echo "t_settle = 25e-9" >> hysteresis.txt
 echo "threshold = $&threshold" >> hysteresis.txt
 .endc

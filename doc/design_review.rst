@@ -422,3 +422,21 @@ scratch ``signoff sim`` runs of the whole channel on the extracted core with
        bleed and its reason.
      - Read.
 
+
+Review of the corners landing
+-----------------------------
+
+The corners landing was read again with copies of its decks, one condition
+changed in each, run on the extracted core. Each finding below changed the
+design or a bench. Runs are ``signoff sim`` runs of the whole channel on the
+extracted core, beside other simulations, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result

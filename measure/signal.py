@@ -238,6 +238,26 @@ def ramp_threshold(t, level, p_dbm, rising=True, threshold=None, t_after=0.0, t_
     return float(np.interp(crossing, t, p_dbm))
 
 
+def window_threshold(t, level, p_dbm, threshold, rising, t_from, t_to):
+    """Ramp power in dBm where level first crosses threshold the given way between t_from and t_to.
+
+    The level must start on the far side of the threshold, so that a threshold beyond either end
+    of the ramp's span fails instead of reading at the end.
+    """
+    t, level = _waveform(t, level)
+    t_from, t_to = _window(t, t_from, t_to)
+    start = float(np.interp(t_from, t, level))
+    if (start >= threshold) == rising:
+        side = "above" if rising else "below"
+        raise ValueError(f"the level is already {side} {threshold:g} V at {t_from:g} s, so the threshold lies outside the window")
+    return ramp_threshold(t, level, p_dbm, rising, threshold, t_from, t_to)
+
+
+def both_ways_threshold(rising_dbm, falling_dbm):
+    """Static threshold and ramp lag from readings on a rising and a falling ramp at the same rate."""
+    return (rising_dbm + falling_dbm) / 2.0, (rising_dbm - falling_dbm) / 2.0
+
+
 # S-parameters
 
 def edwards_sinsky_mu(s11, s12, s21, s22):

@@ -1,9 +1,9 @@
 * Level detector on the LNA tank, with a replica reference
 .subckt detector in_p in_n det ref ref_low vb_det ib_det vdd vss
 
-* inner rails, 0.96 and 0.04 of the supply
-* Every gate driven inside the detector swings between these rails. At 1.32 V a gate at a
-* supply rail has no margin to the oxide limit, and the tank couples millivolts onto it.
+* inner rails, 0.96 and 0.04 of vdd
+* Gates inside the detector swing between these rails, because a gate at a rail has no oxide
+* margin at 1.32 V once the tank couples onto it.
 xrail_top vdd rail_high vss rppd w=0.5u l=2.6u
 xrail_mid rail_high rail_low vss rppd w=0.5u l=59.8u
 xrail_bottom rail_low vss vss rppd w=0.5u l=2.6u
@@ -16,8 +16,7 @@ xlow1n low_gain_n ref_low rail_low vss sg13_lv_nmos w=0.5u l=0.13u
 xlow2p low_gain low_gain_n rail_high vdd sg13_lv_pmos w=2u l=0.13u
 xlow2n low_gain low_gain_n rail_low vss sg13_lv_nmos w=1u l=0.13u
 
-* pmos reference
-* 20 uA, long L for matching
+* pmos reference, 20 uA
 xpd ib_det ib_det vdd vdd sg13_lv_pmos w=16u l=4u
 xpgm gm_diode ib_det vdd vdd sg13_lv_pmos w=16u l=4u
 
@@ -40,12 +39,11 @@ xpwb bias_gate wide_bias vdd vdd sg13_lv_pmos w=32u l=0.5u
 xngb bias_gate bias_gate bias_source vss sg13_lv_nmos w=0.75u l=0.13u
 xrgb bias_source vss vss rppd w=1u l=24u
 
-* stage 1, stepped by steering the d current
-* Pair a always runs. The d current runs the straight pair in low gain and the crossed pair in
-* high gain, so the gain is a + d or a - d, 20 log 3 = 9.5 dB from the width ratio at equal
-* current density, and each load carries the same DC in both states.
-* 60 fF against about 27 fF of gate keeps the gates within the oxide limit when the tank swings
-* 0.6 V a side (-15 dBm in forced high gain at ff_cold).
+* stage 1 with the gain step
+* Pair a always runs, and the d current runs the straight pair in low gain and the crossed pair
+* in high gain. The gain is a + d or a - d, 9.5 dB apart, with the same DC in each load.
+* 60 fF against about 27 fF of gate keeps the gates within the oxide limit at -15 dBm in forced
+* high gain at ff_cold.
 xcc1p in_p gate1_p cap_cmim w=6.3u l=6.3u
 xcc1n in_n gate1_n cap_cmim w=6.3u l=6.3u
 xrb1p gate1_p bias_gate vss rppd w=0.5u l=38.46u
@@ -85,13 +83,14 @@ xrl3p vdd drain3_p vss rppd w=1u l=4.31u
 xrl3n vdd drain3_n vss rppd w=1u l=4.31u
 xt3 tail3 tail_bias vss vss sg13_lv_nmos w=512u l=2u ng=32
 
-* stage 3 output level, from a sixteenth of a load at a sixteenth of the current
+* stage 3 output level
+* a sixteenth of a load at a sixteenth of the current
 xrlv vdd level3 vss rppd w=0.5u l=36.6u
 xnlv level3 gate_mirror vss vss sg13_lv_nmos w=2u l=1u
 xclv level3 vss cap_cmim w=20u l=20u
 
 * rectifier
-* AC-coupled and biased at level3 with the replica, so stage 3's offset drops out.
+* AC-coupled and biased at level3 like the replica, so stage 3's offset drops out.
 xcr1 drain3_p rect_p cap_cmim w=10u l=10u
 xcr2 drain3_n rect_n cap_cmim w=10u l=10u
 xrr1 rect_p level3 vss rppd w=0.5u l=38.46u
@@ -100,29 +99,32 @@ xr1 vdd rect_p rectified vss sg13_lv_nmos w=8u l=0.3u
 xr2 vdd rect_n rectified vss sg13_lv_nmos w=8u l=0.3u
 xrsk rectified vb_det vss vss sg13_lv_nmos w=2u l=1u
 xch rectified vss cap_cmim w=12u l=12u
-* 5 ns, also absorbs the comparator's kickback
+* 5 ns, which also absorbs the comparator's kickback
 xrf rectified det vss rppd w=0.5u l=38.46u
 xcf det vss cap_cmim w=13u l=13u
 
 * replica offset
-* Equal currents into replica_high and out of replica_low split the replica evenly about
-* level3. Any difference between them moves level3, and with it both rectifiers alike.
+* Equal currents into replica_high and out of replica_low split the replica about level3, and any
+* difference between them moves both rectifiers alike.
 xra1 level3 replica_high vss rppd w=0.5u l=19.23u
 xra2 level3 replica_low vss rppd w=0.5u l=19.23u
 xcrh replica_high vss cap_cmim w=6u l=6u
 xcrl replica_low vss cap_cmim w=6u l=6u
-* About 45 % of the offset current is set by xrv from vdd, because the preamp gain drops with supply.
+* xrv sets about 45 % of the offset current from vdd, because the preamp gain drops with supply.
 xofp offset_bias ib_det vdd vdd sg13_lv_pmos w=17.6u l=4u
 xrv vdd offset_bias vss rppd w=0.5u l=75.0u
 xofd offset_bias offset_bias vss vss sg13_lv_nmos w=8u l=4u
 xofm offset_pmos offset_bias vss vss sg13_lv_nmos w=8u l=4u
 xopd offset_pmos offset_pmos vdd vdd sg13_lv_pmos w=16u l=4u
-* legs a run in both states, legs b add 4.2 dB in high gain
-xlega replica_high offset_pmos vdd vdd sg13_lv_pmos w=1.849u l=4u
-xlegb leg_high offset_pmos vdd vdd sg13_lv_pmos w=1.142u l=4u
+
+* offset legs
+* Legs a run in both states and legs b add in high gain. The step between them is the static
+* hysteresis of about 4.5 dB plus the 0.5 dB by which stage 1's gain step falls short of the LNA's.
+xlega replica_high offset_pmos vdd vdd sg13_lv_pmos w=1.555u l=4u
+xlegb leg_high offset_pmos vdd vdd sg13_lv_pmos w=1.613u l=4u
 xlegs replica_high low_gain leg_high vdd sg13_lv_pmos w=2u l=0.13u
-xsnka replica_low offset_bias vss vss sg13_lv_nmos w=0.9245u l=4u
-xsnkb sink_high offset_bias vss vss sg13_lv_nmos w=0.571u l=4u
+xsnka replica_low offset_bias vss vss sg13_lv_nmos w=0.7775u l=4u
+xsnkb sink_high offset_bias vss vss sg13_lv_nmos w=0.8065u l=4u
 xsnks replica_low low_gain_n sink_high vss sg13_lv_nmos w=2u l=0.13u
 
 * replica rectifier

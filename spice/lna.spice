@@ -8,6 +8,8 @@ xlin_p rf_p vss coil l=4.5n
 xlin_n rf_n vss coil l=4.5n
 
 * tank coils to vdd
-xlt_p vdd out_p coil l=3.1n
-xlt_n vdd out_n coil l=3.1n
+* 5 nH: the same peak tank impedance at a loaded Q of 4 in place of 6.5, and less MIM in the
+* tank, so the passive corners move each code less and cost less at its far edge
+xlt_p vdd out_p coil l=5n
+xlt_n vdd out_n coil l=5n
 .ends lna

@@ -1,24 +1,28 @@
 * Two-bit switched cap_cmim bank across the LNA tank
 .subckt lna_bank out_p out_n band0 band1 vdd vss
 
-* fixed part, sets code 0 at the top of the band
-xcfix out_p out_n cap_cmim w=6.05u l=6.05u
+* fixed trim, sets code 0
+xcfix out_p out_n cap_cmim w=1.21u l=1.21u
 
-* tank damping, 7.3 kohm differential
-* It brings the tank's loaded Q from 8 to about 6 at the same peak gain, so the tank spreads
-* of +-3% over the corners cost less at the edges of each code.
-xrdamp out_p out_n vss rppd w=1u l=28u
+* tank damping, 5.9 kohm plain and 780 ohm in series with 13 fF
+* The series branch's conductance rises with frequency, where the coil's falls, and falls with
+* the fast passives, where the plain rppd's rises. Half and half keeps the gain flat over the codes
+* and about equal at ss_hot and at the slow-device, fast-passive crossing.
+xrdamp out_p out_n vss rppd w=1u l=22.6u
+xrdamp_p out_p damp_p vss rppd w=1u l=1.25u
+xcdamp damp_p damp_n cap_cmim w=2.9u l=2.9u
+xrdamp_n damp_n out_n vss rppd w=1u l=1.25u
 
 * bit 0: one unit cap a side
-xc0_p out_p a0 cap_cmim w=4.2u l=4.2u
-xc0_n out_n b0 cap_cmim w=4.2u l=4.2u
-* 20 um: Ron well under 1/(w C) of the unit, small off capacitance
-xsw0 a0 g0 b0 vss sg13_lv_nmos w=20u l=0.13u ng=5
+xc0_p out_p a0 cap_cmim w=3.37u l=3.37u
+xc0_n out_n b0 cap_cmim w=3.37u l=3.37u
+* 12 um: Ron well under 1/(w C) of the unit, small off capacitance
+xsw0 a0 g0 b0 vss sg13_lv_nmos w=12u l=0.13u ng=3
 
 * bit 1: twice the unit
-xc1_p out_p a1 cap_cmim w=5.95u l=5.95u
-xc1_n out_n b1 cap_cmim w=5.95u l=5.95u
-xsw1 a1 g1 b1 vss sg13_lv_nmos w=40u l=0.13u ng=10
+xc1_p out_p a1 cap_cmim w=4.77u l=4.77u
+xc1_n out_n b1 cap_cmim w=4.77u l=4.77u
+xsw1 a1 g1 b1 vss sg13_lv_nmos w=24u l=0.13u ng=6
 
 * control inverters: band high drives the gate high and the switch nodes low
 * The second stage is strong because it must hold the switch gate against coupling.

@@ -2,11 +2,11 @@
 .subckt mixer_load if_p if_n lo_in_p lo_in_n lo_p lo_n vb_lo vdd vss
 
 * rppd loads carry the quad current
-* 700 ohm: about 0.28 V drop at the quad's 0.4 mA, sets (2/pi) gm_eff R_L
-xrl_p vdd if_p vss rppd w=4u l=10.5u
-xrl_n vdd if_n vss rppd w=4u l=10.5u
+* 770 ohm: about 0.3 V drop at the quad's 0.4 mA, sets (2/pi) gm_eff R_L
+xrl_p vdd if_p vss rppd w=4u l=11.5u
+xrl_n vdd if_n vss rppd w=4u l=11.5u
 
-* IF shunt, 250 fF differential: pole near 450 MHz, LO rejection
+* IF shunt, 250 fF differential: pole near 410 MHz, LO rejection
 xcif if_p if_n cap_cmim w=13u l=13u
 
 * LO coupling and bias

@@ -206,6 +206,28 @@ def test_ramp_threshold_direction(pulse):
         signal.ramp_threshold(t, level, power)
 
 
+
+def test_window_threshold(pulse):
+    t, level, power = pulse
+    assert signal.window_threshold(t, level, power, 0.6, True, 1e-9, 4e-9) == pytest.approx(-30)
+    assert signal.window_threshold(t, level, power, 0.6, False, 4e-9, 9e-9) == pytest.approx(10)
+    # A threshold below the window has the level high at its start, one above never crosses in it
+    with pytest.raises(ValueError, match="already above"):
+        signal.window_threshold(t, level, power, 0.6, True, 3e-9, 9e-9)
+    with pytest.raises(ValueError, match="already below"):
+        signal.window_threshold(t, level, power, 0.6, False, 7e-9, 9e-9)
+    with pytest.raises(signal.NoCrossing):
+        signal.window_threshold(t, level, power, 0.6, True, 0.5e-9, 1.9e-9)
+    with pytest.raises(ValueError, match="outside the data"):
+        signal.window_threshold(t, level, power, 0.6, True, 1e-9, 11e-9)
+
+
+def test_both_ways_threshold():
+    # Readings lagging 0.8 dB each way about -32 dBm, in both orders
+    assert signal.both_ways_threshold(-31.2, -32.8) == pytest.approx((-32, 0.8))
+    assert signal.both_ways_threshold(-32.8, -31.2) == pytest.approx((-32, -0.8))
+
+
 # S-parameters
 
 def test_mu_unilateral_matched_is_infinite():
@@ -563,41 +585,61 @@ def test_post_detector_failures(tmp_path):
     assert_failed(*run_post("detector", tmp_path), "attack_dbm")
 
 
-def make_hysteresis(folder, invert=False, edge=1.03e-6, state=None):
-    """Up 40 dB per us to -10 dBm at 1 us, then down again. cmp rises at -30 dBm and falls at -34.5 dBm, and
-    dips for 10 ns just after the gain_state edge while the detector settles."""
-    write_settings(folder / "hysteresis.txt", t_start=100e-9, t_settle=25e-9, threshold=0.6)
-    power = np.where(RAMP_T < 1e-6, -50 + 40 * RAMP_T / 1e-6, -10 - 40 * (RAMP_T - 1e-6) / 1e-6)
-    corners = [0, 499e-9, 501e-9, edge + 2e-9, edge + 3e-9, edge + 12e-9, edge + 13e-9, 1611.5e-9, 1613.5e-9]
-    level = np.interp(RAMP_T, corners, [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0])
+HYSTERESIS_T = np.arange(0, 1420e-9 + 1e-12, 0.5e-9)
+
+# cmp of the default case, in ns: the attack reads -33 dBm rising and -35 dBm falling, the release
+# -38 dBm falling and -37 dBm rising, with a dip after the gain_state edge while the detector settles
+HYSTERESIS_LEVEL = ([0, 369, 371, 769, 771, 811, 813, 919, 921, 1369, 1371, 1420],
+                    [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+
+
+def make_hysteresis(folder, level=HYSTERESIS_LEVEL, edge=800e-9, state=None):
+    """Up 20 dB per us from -40 dBm at 20 ns to -30 dBm at 520 ns, down to -42 dBm at 1120 ns, up again."""
+    write_settings(folder / "hysteresis.txt", t_start=20e-9, t_top=520e-9, t_bottom=1120e-9, t_settle=25e-9,
+                   threshold=0.6)
+    power = np.interp(HYSTERESIS_T, [0, 20e-9, 520e-9, 1120e-9, 1420e-9], [-40, -40, -30, -42, -36])
     if state is None:
         state = [(0, 0), (edge - 50e-12, 0), (edge + 50e-12, 1.2)]
-    columns = {"time": RAMP_T, "v(xdut.cmp)": 1.2 - level if invert else level, "v(p_dbm)": power,
-               "v(gain_state)": np.interp(RAMP_T, *zip(*state))}
+    times, levels = level
+    columns = {"time": HYSTERESIS_T, "v(xdut.cmp)": np.interp(HYSTERESIS_T, np.array(times) * 1e-9, levels),
+               "v(p_dbm)": power, "v(gain_state)": np.interp(HYSTERESIS_T, *zip(*state))}
     write_wrdata(folder / "hysteresis.dat", columns)
 
 
-@pytest.mark.parametrize("edge", [1.03e-6, 1.2e-6])
-def test_post_hysteresis(tmp_path, edge):
-    make_hysteresis(tmp_path, edge=edge)
+def test_post_hysteresis(tmp_path):
+    make_hysteresis(tmp_path)
     code, figures, stderr = run_post("hysteresis", tmp_path)
     assert code == 0, stderr
-    assert figures["lg_edge_ns"] == pytest.approx(edge * 1e9, abs=0.1)
-    assert figures["attack_dbm"] == pytest.approx(-30, abs=1e-6)
-    assert figures["release_dbm"] == pytest.approx(-34.5, abs=1e-6)
-    assert figures["release_below_attack_db"] == pytest.approx(4.5, abs=1e-6)
+    expected = {"lg_edge_ns": 800, "attack_rising_dbm": -33, "attack_falling_dbm": -35, "release_falling_dbm": -38,
+                "release_rising_dbm": -37, "attack_dbm": -34, "release_dbm": -37.5, "attack_lag_db": 1,
+                "release_lag_db": 0.5, "release_below_attack_db": 3.5}
+    assert figures == pytest.approx(expected, abs=1e-3)
 
 
-def test_post_hysteresis_wrong_polarity(tmp_path):
-    # An active-low cmp only rises on the falling ramp, after the edge
-    make_hysteresis(tmp_path, invert=True)
-    assert_failed(*run_post("hysteresis", tmp_path), "attack_dbm", "release_below_attack_db")
+@pytest.mark.parametrize("level, absent, message", [
+    # attack over the window: cmp stays low through the rising ramp
+    (([0, 919, 921, 1369, 1371, 1420], [0, 0, 0, 0, 1.2, 1.2]), "attack_dbm", "never rises"),
+    # attack under the window: cmp already high when the rising ramp is read
+    (([0, 1420], [1.2, 1.2]), "attack_dbm", "already above"),
+    # release under the window: cmp stays high after the edge
+    (([0, 369, 371, 769, 771, 811, 813, 1420], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2]), "release_dbm", "never falls"),
+    # release over the window: cmp low when the falling ramp in low gain is read
+    (([0, 369, 371, 769, 771, 1369, 1371, 1420], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2]), "release_dbm", "already below"),
+    # an active-low cmp
+    (([0, 369, 371, 769, 771, 1420], [1.2, 1.2, 0, 0, 1.2, 1.2]), "attack_dbm", "already above"),
+])
+def test_post_hysteresis_outside_window(tmp_path, level, absent, message):
+    make_hysteresis(tmp_path, level=level)
+    code, figures, stderr = run_post("hysteresis", tmp_path)
+    assert_failed(code, figures, stderr, absent, "release_below_attack_db")
+    assert message in stderr
 
 
 @pytest.mark.parametrize("state, message", [
     ([(0, 0), (2e-6, 0)], "no edge"),
-    ([(0, 0), (1.03e-6, 0), (1.031e-6, 1.2), (1.3e-6, 1.2), (1.301e-6, 0)], "2 edges"),
-    ([(0, 1.2), (1.03e-6, 1.2), (1.031e-6, 0)], "falls"),
+    ([(0, 0), (0.8e-6, 0), (0.801e-6, 1.2), (1.3e-6, 1.2), (1.301e-6, 0)], "2 edges"),
+    ([(0, 1.2), (0.8e-6, 1.2), (0.801e-6, 0)], "falls"),
+    ([(0, 0), (0.53e-6, 0), (0.531e-6, 1.2)], "outside the falling ramp"),
 ])
 def test_post_hysteresis_bad_state(tmp_path, state, message):
     make_hysteresis(tmp_path, state=state)
@@ -606,16 +648,25 @@ def test_post_hysteresis_bad_state(tmp_path, state, message):
     assert message in stderr
 
 
-def test_post_hysteresis_edge_before_attack_or_missing(tmp_path):
-    make_hysteresis(tmp_path, edge=400e-9)
-    assert_failed(*run_post("hysteresis", tmp_path), "attack_dbm")
-
+def test_post_hysteresis_missing_or_garbled(tmp_path):
     make_hysteresis(tmp_path)
     vectors = datafile.read_wrdata(tmp_path / "hysteresis.dat")
     write_wrdata(tmp_path / "hysteresis.dat", {name: values for name, values in vectors.items() if name != "v(gain_state)"})
     code, figures, stderr = run_post("hysteresis", tmp_path)
     assert_failed(code, figures, stderr, "attack_dbm")
     assert "v(gain_state)" in stderr
+
+    make_hysteresis(tmp_path)
+    (tmp_path / "hysteresis.txt").write_text("t_start = 20e-9\nt_top = 520e-9\nt_settle = 25e-9\nthreshold = 0.6\n")
+    code, figures, stderr = run_post("hysteresis", tmp_path)
+    assert_failed(code, figures, stderr, "attack_dbm")
+    assert "t_bottom" in stderr
+
+    make_hysteresis(tmp_path)
+    text = (tmp_path / "hysteresis.dat").read_text().splitlines()
+    text[500] = text[500].replace("e-", "x-", 1)
+    (tmp_path / "hysteresis.dat").write_text("\n".join(text) + "\n")
+    assert_failed(*run_post("hysteresis", tmp_path), "attack_dbm")
 
 
 def make_adapt(folder, corners_s, levels, with_envelope=False):
