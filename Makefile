@@ -31,7 +31,7 @@ devices: build gds
 
 # whole channel at typical: -50 dBm at 5.54 GHz against a 5.50 GHz LO
 typical: build gds
-	@echo "make typical: the gain bench at tt with the extracted core, about 5 CPU minutes"
+	@echo "make typical: the gain bench at tt with the extracted core, about 4 minutes"
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --at edge=0 --samples 0 --out build/typical | tee build/typical.log
 	@$(PYTHON) -m measure.summary build/typical.log cg_hg_db if_freq_mhz
 
@@ -56,7 +56,7 @@ gds:
 	done
 
 layout: build gds
-	@echo "make layout: sign-off of each drawn cell, then the whole channel at tt on the extracted core; about 10 CPU minutes"
+	@echo "make layout: sign-off of each drawn cell, then the whole channel at tt on the extracted core; about 7 minutes"
 	@status=0; for cell in $(LAYOUT_CELLS); do \
 		$(SIGNOFF) run signoff/$$cell.toml || status=1; \
 	done; \
@@ -70,7 +70,7 @@ model:
 
 # transistor two-tone at typical; the model's records are not built yet
 sweeps: build gds
-	@echo "make sweeps: the transistor two-tone at tt, about 5 CPU minutes"
+	@echo "make sweeps: the transistor two-tone at tt, about 6 minutes"
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out build/sweeps | tee build/sweeps.log
 	@echo "make sweeps: the model's two-tone and dynamic-range records are not built yet; they stand in signoff/pending"
 

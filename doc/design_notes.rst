@@ -487,3 +487,56 @@ ss_cold to 1.0067, 1.0128 and 1.0187, and above about 30 ohm the minimum moved
 to the top of the sweep at some corners. The stoppers are rppd of about
 15 ohm (w = 14 um, l = 0.6 um). They cost about 0.1 dB of mixer gain.
 
+
+Transients that stopped without the global tolerances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With rshunt, abstol and chgtol taken out of the configuration, the p1db
+bench stopped at the 12 ns clock edge on the branches of the ideal supply
+and of an ideal held pin, and the detector bench at the same edge on the
+branch of a controller output bridge. Each ideal source now has a source
+resistance: 0.1 ohm in the supply, 1 kohm at each held pin and 1 kohm
+behind each bridge output. Every bench then ran at tt, and the gain and p1db
+benches at the four corners.
+
+Attack that moved with the time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's attack read 0.35 dB higher at a 4 ps step than at 2 ps. We
+first blamed the rectifier for missing charge near each peak, but four times
+its sink current moved the threshold no less. Second-order gear integration
+damps every capacitor by about theta^3/4 (theta = 0.14 at 4 ps and
+5.5 GHz), which takes about 0.06 dB off the tank and as much again off the
+preamp, and grows eightfold at 8 ps. Trapezoidal integration in the three
+detector decks reads the same at 4 and 2 ps at no extra CPU.
+
+Hysteresis that was narrower than it read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Read on static thresholds, the old offset legs gave 3.15 dB at tt, against
+4.27 dB on the one-way ramps. The b legs were widened and the a legs narrowed
+(same high-gain total) until the static figure sat near 4.5 dB. A first
+attack window with its top at -28.8 dBm left the ss_hot attack within one
+decision of the top, so it now reaches -28.2 dBm.
+
+Far edges of the band codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 5 nH coil with plain rppd damping lifted ss_hot but left 5.15 GHz in code 3
+at ss_bcs near 15.0 dB, because the coil's conductance rises toward the
+bottom of the band and the rppd's rises at bcs. Half the damping as rppd in
+series with cap_cmim has the opposite slopes, and the two halves together
+keep the far edges within about 0.1 dB of each other at ss_hot and ss_bcs.
+
+Stress at the slow, cold, high-supply crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Gm pair's gate reached 1.398 V from bulk at ss_cold_high, because vb_gm
+is highest there (0.86 V) and the coupling passed 0.88 of the tank's 0.62 V
+swing. A smaller coupling cap with 6 fF to vss passes 0.72 of it. The tank
+cascodes reached 1.369 V from drain to source. Wider cascodes (40 and
+88 um) reached only 1.316 V and detuned the tank, so the Gm gate bias went
+to 2.6 kohm instead, which loads the tank and lowers its peak. The mixer
+makes the gain back with half the degeneration and 770 ohm loads. The bias
+block's currents rise about 29% from 1.08 to 1.32 V at ss and -40 C, which
+is left as it is.

@@ -440,3 +440,102 @@ extracted core, beside other simulations, unless they say otherwise.
      - severity
      - fix
      - test or run, and result
+   * - R25
+     - The far edge of each code was 1.5 to 1.8 dB under the test points:
+       14.45 dB at 5.32 GHz in code 3 at ss_hot, 14.68 dB at 5.325 GHz in
+       code 2 at the ss_bcs crossing.
+     - high
+     - Tank coils from 3.1 to 5 nH at the same peak impedance, so the loaded
+       Q falls from about 6.5 to 4 and less MIM in the tank moves each code
+       by about 2.2% over the passive corners instead of 3%. Half the
+       damping is now 780 ohm in series with 13 fF, whose conductance rises
+       with frequency and falls at bcs, against a plain 5.9 kohm rppd. The
+       codes sit about 1% low (5.195, 5.34, 5.525 and 5.705 GHz at tt).
+     - Gain bench with its new ``f_test`` and ``code`` parameters, scratch
+       runs. Least of the points run: 15.62 dB (ss_bcs, 5.15 GHz, code 3),
+       15.70 dB (ss_hot, 5.495 GHz, code 2), 17.39 dB (ss_cold), 17.90 dB
+       (tt), 19.09 dB (ff_cold). Far edges at ss_hot 15.70 to 16.33 dB and
+       at ss_bcs 15.62 to 15.77 dB. Some of these points ran before the
+       Gm-pair change of R28 and some after it (the Records page says which).
+       No search over every frequency was made; the model will print the
+       least figure. ``make corners`` runs the far edges as a record.
+   * - R26
+     - The global options rshunt, abstol and chgtol cost 77% of a gain run,
+       and CI's CPU was counted in a unit that grew.
+     - high
+     - The options are gone from the configuration. Each bench's supply has
+       0.1 ohm and each held pin 1 kohm of source resistance, and the
+       controller's bridges drive their pins through 1 kohm. The detector,
+       hysteresis and adapt decks keep abstol and chgtol in their own
+       ``.control`` blocks, where they were checked.
+     - Without the options the committed detector bench stopped at 12 ns on
+       a controller output bridge's branch. With the 1 kohm outputs it ran
+       and read -31.121 dBm at tt, as with the options. Gain at tt 17.93 dB
+       (17.99 dB with the options), at ss_cold 17.77 dB and at ff_cold
+       18.24 dB, 248 s of CPU at tt beside three other runs. p1db ran at the
+       four corners without the options: high gain -22.75 (tt), -21.66
+       (ss_hot), -22.90 (ss_cold), -22.80 dBm (ff_cold), about 450 s a run.
+       The clean-clone CI run of c954bf0, alone on 8 cores, took 14,229 s of
+       CPU (20,880 s for the corners landing), so only 171 s of the
+       14,400 s budget is left for the model bench and the flow.
+   * - R27
+     - The hysteresis bench read each threshold in its ramp's direction,
+       about 1.1 dB wide (static 3.13 dB at tt, read 4.27 dB).
+     - high
+     - Each threshold is crossed once rising and once falling at 0.35 dB a
+       clock through a window around it, and the two readings are averaged.
+       The offset legs went from 1.849 / 1.142 um to 1.555 / 1.613 um (a and
+       b), so the static hysteresis sits near 4.5 dB.
+     - Hysteresis bench, scratch runs on the LNA and mixer before R25 and
+       R28: static hysteresis 4.55 (tt), 4.72 (ss_hot), 4.38 (ss_cold) and
+       4.55 dB (ff_cold), 4.67 and 4.50 dB at 5.15 and 5.85 GHz at tt. Each
+       reading lags by 0.57 to 0.95 dB on these ramps. The rows on the
+       final circuits are CI's. The 30-sample record and the band edges at
+       the other corners were not run.
+   * - R28
+     - At ss_cold_high the Gm pair's gate reached 1.398 V from bulk and a
+       tank cascode 1.369 V from drain to source; 1.344 V gate to bulk at
+       ff_wcs.
+     - high
+     - The Gm pair's coupling went from 270 to about 125 fF with 6 fF to
+       vss, so its gate gets 0.72 of the tank swing. Its gate bias went from
+       10 to 2.6 kohm, which loads each tank side with about 7.5 kohm and
+       lowers the tank's peak at -15 dBm. The degeneration went from
+       2 x 400 to 2 x 200 ohm and the loads from 700 to 770 ohm, for the
+       gain.
+     - ``signoff/dubalmix_stress.toml`` judges the stress and forward-bias
+       rows at ff_cold, ss_cold_high and ff_wcs in CI. Scratch run: 1.32 V
+       at each (pin-driven gates), largest drain-source 1.3034 V
+       (ss_cold_high), Gm gate to bulk 1.286 V, forward bias 0.070 V at
+       most. Widening the cascodes to 40 and 88 um reached only 1.316 V and
+       detuned the tank by 36 fF a side.
+   * - R29
+     - The two-tone window lay in the buffer's coupling transient after
+       37 ns of compressed high gain.
+     - low
+     - The two-tone runs the analog channel with the low-gain state held
+       from the start, and its window opens at 120 ns, three coupling time
+       constants, for one 200 ns period of the tone spacing.
+     - Scratch run at tt before R25 and R28: IIP3 -3.99 dBm, and -4.04 dBm
+       with the window one IF period earlier. The stretch row is CI's.
+   * - R30
+     - Records on older circuits and run-time hints that were off.
+     - medium
+     - Hints measured. Records to be rerun on the committed circuits.
+     - ``make typical`` (one gain run) took 250 s of CPU and wall beside
+       other work, ``make sweeps`` 341 s. The comparator offset, band-edge
+       detector, crossings and 30-sample hysteresis records were not rerun
+       on this landing. Open.
+   * - R31
+     - The attack moved with the time step: -30.07 dBm at 8 ps, -31.12 at
+       4 ps, -31.47 at 2 ps.
+     - medium
+     - Gear integration damps the 5.5 GHz signal (a loss of about
+       theta^3/4 on every capacitor, theta = omega h). The detector,
+       hysteresis and adapt decks use trapezoidal integration.
+     - At tt, 4 ps against 2 ps: attack -31.107 / -31.111 dBm, static
+       hysteresis 4.550 / 4.550 dB, adapt entry 52.188 / 52.187 ns, held
+       147.81 / 147.81 ns, at about the same CPU time as gear. On the
+       detector alone, four times the rectifier's sink current moved the
+       threshold as much as halving the step, so the rectifier was not the
+       cause.

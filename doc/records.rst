@@ -9,6 +9,89 @@ keeps what they gave. Unless a section says otherwise, every figure comes from
 from its schematic, the controller in the loop in the transient benches. Where
 a record was not run on this landing, the section says so.
 
+Commit c954bf0 retuned the tank, changed the Gm pair's input and the mixer's
+loads, and moved the detector's offset legs. No record below was rerun with
+``make corners`` on that commit. The first two sections come from scratch
+``signoff sim`` runs made while those changes were designed, beside other
+work, and say which circuits they ran on. The older sections keep what they
+gave on earlier commits, and each must be run again.
+
+Far edges of the band codes
+---------------------------
+
+The gain bench at the far edge of each code, with its ``f_test`` and
+``code`` parameters. Runs marked A had the new tank with the Gm pair before
+its change for stress, and B the circuits of c954bf0. Against at least 14 dB,
+with 15 dB as the aim:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - ss_hot, top of the code
+     - ss_bcs, bottom of the code
+   * - 3
+     - 15.71 dB at 5.32 GHz (A); 16.06 dB (B)
+     - 15.62 dB at 5.15 GHz (A); 15.65 dB (B)
+   * - 2
+     - 15.70 dB at 5.495 GHz (A)
+     - 15.69 dB at 5.325 GHz (A)
+   * - 1
+     - 16.24 dB at 5.67 GHz (B)
+     - 15.77 dB at 5.50 GHz (B)
+   * - 0
+     - 16.33 dB at 5.85 GHz (B)
+     - 15.76 dB at 5.675 GHz (B)
+
+Before the retune the same points gave 14.45 (code 3), 14.56 (code 2) and
+15.16 dB (code 1) at ss_hot, and 14.68 (code 2) and 15.04 dB (code 1) at
+ss_bcs. The least figure of the points run at the other corners was
+17.39 dB at ss_cold (5.32 GHz, code 3, A), 17.90 dB at tt and 19.09 dB at
+ff_cold. Every point run keeps 15 dB. No search over every frequency was
+made, so the least figure over the band is not known yet.
+
+Static hysteresis
+-----------------
+
+The hysteresis bench reads each threshold rising and falling and averages
+the two. Scratch runs on the LNA and mixer of commit 10951df with the
+detector of c954bf0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - static attack (dBm)
+     - static release (dBm)
+     - hysteresis (dB)
+   * - tt
+     - -31.70
+     - -36.25
+     - 4.55
+   * - ss_hot
+     - -30.31
+     - -35.03
+     - 4.72
+   * - ss_cold
+     - -31.00
+     - -35.38
+     - 4.38
+   * - ff_cold
+     - -31.00
+     - -35.55
+     - 4.55
+   * - tt, 5.15 GHz, code 3
+     - -31.53
+     - -36.20
+     - 4.67
+   * - tt, 5.85 GHz, code 0
+     - -31.18
+     - -35.67
+     - 4.50
+
+The band edges at the other corners and the 30 mismatch samples were not
+run.
+
 Thermal noise of rppd
 ---------------------
 

@@ -38,59 +38,68 @@ model's figures do not exist yet. "Worst" is the worst of tt, ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The runs named
 in the last column are:
 
-- A: the clean-clone CI run of this landing's circuits and benches (commit
-  2f7e3dc, `.ci/run` with an empty HOME), which ran `signoff run` on every
-  configuration and ended SIGNOFF OPEN on `dubalmix` with only the model and
-  controller parts open, and SIGNOFF PASS on `lna_core` and `mixer_quad`.
+- A: the clean-clone CI run of this landing (commit c954bf0, `.ci/run` with an
+  empty HOME, nothing else running on the 8-core machine). It ran `signoff
+  run` on every configuration and ended SIGNOFF OPEN on `dubalmix`, with only
+  the model and controller parts open, and SIGNOFF PASS on `dubalmix_stress`,
+  `lna_core` and `mixer_quad`.
 
 | row | limit | worst (corner) | range over corners | status | run |
 |---|---|---|---|---|---|
-| conversion gain, high gain, tt | at least 14 dB | 17.99 dB (tt) | | met | A |
-| conversion gain, high gain | at least 14 dB | 16.21 dB (ss_hot) | 16.21 to 18.18 dB | met | A |
-| gain step | 8 to 12 dB | 10.47 dB (ss_cold) | 10.22 to 10.47 dB | met | A |
-| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 15.63 dB (ss_hot, 5.85 GHz) | 15.63 to 18.94 dB | met | A |
-| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.51 dB (ss_cold, 5.85 GHz) | 10.15 to 10.51 dB | met | A |
-| supply power, high gain, tt | at most 18 mW | 16.34 mW (tt) | | met | A |
-| LNA noise figure, 5.5 GHz | at most 5 dB | 3.97 dB (ss_hot) | 2.31 to 3.97 dB | met | A |
-| S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -11.97 dB (ff_cold) | -21.35 to -11.97 dB | met | A |
-| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0117 (ss_cold, 30 GHz) | 1.0117 to 1.0144 | met | A |
-| input P1dB, high gain | at least -24 dBm | -22.87 dBm (ss_cold) | -22.87 to -21.62 dBm | met | A |
-| input P1dB, low gain | at least -14 dBm | -12.61 dBm (ff_cold) | -12.61 to -11.10 dBm | met | A |
-| detector attack | -34 to -27 dBm | -29.68 dBm (ss_hot) | -31.12 to -29.68 dBm | met | A |
-| detector attack, mismatch at tt | -34 to -27 dBm | -30.07 dBm | -31.82 to -30.07 dBm over 30 samples | met | A |
-| release below attack | 3 to 6 dB | 4.22 dB (ff_cold) | 4.22 to 4.71 dB | met | A |
+| conversion gain, high gain, tt | at least 14 dB | 18.28 dB (tt) | | met | A |
+| conversion gain, high gain | at least 14 dB | 16.65 dB (ss_hot) | 16.65 to 19.24 dB | met | A |
+| gain step | 8 to 12 dB | 10.37 dB (ss_cold) | 10.22 to 10.37 dB | met | A |
+| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 16.33 dB (ss_hot, 5.85 GHz) | 16.33 to 19.10 dB | met | A |
+| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.41 dB (ss_cold, 5.85 GHz) | 10.19 to 10.41 dB | met | A |
+| supply power, high gain, tt | at most 18 mW | 16.32 mW (tt) | | met | A |
+| LNA noise figure, 5.5 GHz | at most 5 dB | 4.02 dB (ss_hot) | 2.31 to 4.02 dB | met | A |
+| S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -12.00 dB (ff_cold) | -21.35 to -12.00 dB | met | A |
+| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0552 (ss_cold) | 1.0552 to 1.0575 | met | A |
+| input P1dB, high gain | at least -24 dBm | -22.80 dBm (ff_cold) | -22.80 to -21.44 dBm | met | A |
+| input P1dB, low gain | at least -14 dBm | -12.50 dBm (ff_cold) | -12.50 to -11.25 dBm | met | A |
+| detector attack, on a rising ramp | -34 to -27 dBm | -28.98 dBm (ss_hot) | -30.09 to -28.98 dBm | met | A |
+| detector attack, mismatch at tt | -34 to -27 dBm | -29.02 dBm | -30.77 to -29.02 dBm over 30 samples | met | A |
+| release below attack, static thresholds | 3 to 6 dB | 4.72 dB (ss_hot) | 4.39 to 4.72 dB | met | A |
 | low-gain state entered after the step | at most 100 ns | 52.19 ns | 52.19 ns at every corner | met | A |
 | low-gain state held after entry | at least 100 ns | 147.81 ns | 147.81 ns at every corner | met | A |
-| largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.32 V (ff_cold) | | met | A |
-| largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | | met | A |
-| two-tone IIP3, low gain (stretch) | at least 0 dBm | -3.70 dBm (tt) | | missed (stretch) | A |
+| largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.32 V | 1.32 V at ff_cold, ss_cold_high and ff_wcs | met | A |
+| largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | 0.063 to 0.070 V | met | A |
+| two-tone IIP3, low gain (stretch) | at least 0 dBm | -2.47 dBm (tt) | | missed (stretch) | A |
 | model against transistors | within 1 dB | | | not built | |
 | dynamic range in 20 MHz, model (stretch) | at least 70 dB | | | not built | |
 | controller bench, reset test, flow | | | | not built | |
 
-The held time is the rest of the 250 ns run after entry: no toggle was seen
-in it. The largest stress figure, exactly 1.32 V, is the gate-to-bulk voltage
-of gates driven straight from a pin; the largest drain-source voltage is
-1.2962 V. Each drawn cell passes its own sign-off
-(`signoff/lna_core.toml`, `signoff/mixer_quad.toml`) in run A: zero DRC
-errors, an LVS match, and its row met at the four corners (LNA gain 22.71 to 23.99 dB against at least 18.5 dB, mixer gain -5.02 to -4.05 dB against at least -5.4 dB).
+The held time is the rest of the 250 ns run after entry, and no toggle was
+seen in it. The largest stress figure, exactly 1.32 V, is the gate-to-bulk
+voltage of gates driven straight from a pin (the bank's band inverter). The
+largest drain-source voltage is 1.3034 V (a tank cascode at ss_cold_high),
+1.2631 V at ff_wcs and 1.2730 V at ff_cold. The stress rows run in their own
+configuration, `signoff/dubalmix_stress.toml`, at those three corners. The
+least mu lies at the 100 GHz end of the sweep at every corner. The detector
+attack row reads the attack on a rising ramp, which lags the static threshold
+by 0.56 to 0.97 dB toward -27 dBm. The hysteresis row averages a rising and a
+falling crossing of each threshold, so it is static. The two-tone window one
+IF period earlier reads -2.51 dBm. Each drawn cell passes its own sign-off
+(`signoff/lna_core.toml`, `signoff/mixer_quad.toml`) in run A, with zero DRC
+errors, an LVS match and its row met at the four corners.
 
-The gain moves by at most 1 dB with the LO 3 dB under or over its nominal
-level at every corner, by 0.97 dB at ss_hot for 3 dB under (the Records page,
-scratch runs just before the Gm pair's gate stoppers). The margins that stay
-small: that LO figure, the LNA noise figure at ss_hot (1.03 dB), and the least
-mu (1.0117). The detector's reading is one comparator decision, so it moves in
-steps of 0.35 dB of ramp.
+The LO record was not rerun on this landing. One scratch run on the mixer of
+c954bf0 gave a 0.88 dB loss for the LO 3 dB under at ss_hot, within the
+1 dB rule. The other corners and the LO 3 dB over were not run (the Records
+page keeps the earlier record). The detector's reading is one comparator
+decision, so it moves in steps of 0.35 dB of ramp.
 
 ### CPU time
 
-CI's CPU time is a budget counted in runs of the gain bench at tt (the design
-review, R21). Run A printed "CI CPU time: 36192.301 s user, 211.227 s system, 5825.202 s wall", that is 36404 s of CPU.
-One gain run at tt (`signoff sim signoff/dubalmix.toml gain --corner tt
---at edge=0`, timed with `/usr/bin/time`) took 1037 s of CPU beside it
-on the same 8-core machine, so CI costs 35.1 gain runs against a budget of
-45. Two gain runs beside earlier CI runs took 1029 and 1149 s, so the ratio
-is known to about 10%.
+CI's CPU time is held in seconds: at most 14,400 s of user and system time
+for one `.ci/run` in a clean clone on an 8-core machine with nothing else
+running, which is the 30 minutes that the specification aims at. That budget
+must also hold the model bench and the controller's flow, which are not built
+yet. Run A printed
+"CI CPU time: 14133.335 s user, 96.052 s system, 2190.060 s wall", that is
+14,229 s of CPU, within the 14,400 s but with only 171 s left for the model
+and the flow, and CI took 2193 s in all. On a 2-core machine that CPU time
+would come close to CI's two-hour limit.
 
 ## Use
 
@@ -116,7 +125,7 @@ about how long it takes before it starts.
 | target | what it runs |
 |---|---|
 | `make layout` | draws `lna_core` and `mixer_quad` into `build/layout/`, signs each off on its own (DRC, LVS, extraction, one row on the block), then runs the gain, noise and s11 benches of the whole channel at tt on the extracted core |
-| `make corners` | every bench at the four corners, the detector and hysteresis at both band edges, the LO record, the 30-sample hysteresis and comparator offset records, the rppd noise check and the crossings of the specification's ranges |
+| `make corners` | every bench at the four corners, the stress bench at its three corners, the detector and hysteresis at both band edges, the far edges of every band code at ss_hot and ss_bcs, the LO record, the 30-sample hysteresis and comparator offset records, the rppd noise check and the crossings of the specification's ranges |
 | `make devices` | device figures at the four corners |
 | `make sweeps` | the transistor two-tone at tt |
 | `make model` | stops with an error: the model is not built yet and stands in `signoff/pending` |
@@ -137,16 +146,22 @@ about how long it takes before it starts.
 
 | band code | covers (GHz) | tank centre (GHz) |
 |---|---|---|
-| 3 | 5.150 to 5.325 | 5.24 |
-| 2 | 5.325 to 5.500 | 5.41 |
-| 1 | 5.500 to 5.675 | 5.59 |
-| 0 | 5.675 to 5.850 | 5.76 |
+| 3 | 5.150 to 5.325 | 5.195 |
+| 2 | 5.325 to 5.500 | 5.34 |
+| 1 | 5.500 to 5.675 | 5.525 |
+| 0 | 5.675 to 5.850 | 5.705 |
 
-A boundary frequency belongs to the higher band. The largest input for
-mode 01 (forced high gain) is -15 dBm. At that input at ff_cold the stress
-bench finds at most 1.3155 V from drain to source (a tank cascode) and exactly
-1.32 V from gate to bulk where a gate is driven straight from a pin, within
-the 1.32 V limit.
+A boundary frequency belongs to the higher band. The tank centres, from the s11
+bench at tt in high gain, sit about 1% under the middle of each code, because
+the slow-device, fast-passive crossing moves the tank up and has the least
+gain. The s11 bench still prints each centre's error against the middle of
+its code. The largest input for
+mode 01 (forced high gain) is -15 dBm. At that input the stress bench finds
+exactly 1.32 V from gate to bulk where a gate is driven straight from a pin,
+and at most 1.3034 V from drain to source (a tank cascode at slow devices,
+1.32 V and -40 C), within the 1.32 V limit at ff_cold, ss_cold_high and
+ff_wcs (scratch runs before the commit of run A; CI's figures are in the
+results).
 
 ## Changes from the published receiver
 
@@ -156,9 +171,9 @@ the 1.32 V limit.
 | plain common-gate pair | common-gate pair with a cascode | input match no longer depends on the tank, and the cascode takes the tank swing |
 | LNA DC-coupled to the mixer | cap_cmim coupling, mixer gates biased from the bias block | separate bias points for the tank and the mixer gates |
 | NMOS varactor band tuning | two-bit switched cap_cmim bank, bits on band0 and band1 | the kit's varactor is a thick-oxide device, and the SoC drives a digital code |
-| PMOS mixer loads with current boosting | rppd loads, and an rppd bleed from vdd to each quad source that takes about half the Gm current | no flicker noise in the loads, and a quad on less current switches in a narrower LO window, so the gain moves less with the LO level |
+| PMOS mixer loads with current boosting | 770 ohm rppd loads, and an rppd bleed from vdd to each quad source that takes about half the Gm current | no flicker noise in the loads, and a quad on less current switches in a narrower LO window, so the gain moves less with the LO level |
 | PGA gain switching after the mixer | 10 dB gain step in the LNA by current steering: the CG pair is split 20:44 and the 44 um half is sent to vdd | every later stage gains linearity from the step, and a ratio of widths holds the step over the band and the corners |
-| on-chip coils and transformer | lumped coils, Q of 10 at 5.5 GHz, a 3.1 nH tank coil with a 7.3 kohm damping rppd | the kit has no inductor model, and a loaded Q near 6 keeps the gain at the edges of each band code over the corners |
+| on-chip coils and transformer | lumped coils, Q of 10 at 5.5 GHz, a 5 nH tank coil damped by a 5.9 kohm rppd and by 780 ohm in series with 13 fF | the kit has no inductor model; a loaded Q near 4 and less MIM in the tank keep the gain at the far edge of each band code over the corners |
 | NMOS source-follower buffer | PMOS followers, each n-well on its source | no body effect, so about 1.5 dB more gain for the same compression |
 | two-stage detector preamp | three stages with switched degeneration | the gain needed at the release level in low gain |
 
@@ -169,34 +184,41 @@ channel. Transient benches use the top `dubalmix`, which runs the controller
 through d_cosim; the Icarus co-simulation can run once per ngspice process,
 so benches that need several analyses (p1db, s11, stability, noise) use the
 analog channel with the gain-state pins held where the controller holds them
-in a forced mode. The measurement code in `measure/` turns each bench's data
+in a forced mode. The two-tone bench does the same, so that the low-gain
+state holds from the start. Each bench's supply has 0.1 ohm and each held pin
+1 kohm of source resistance, and the controller drives its pins through
+1 kohm, because ideal sources there stopped transients at clock edges.
+
+The detector, hysteresis and adapt decks use trapezoidal integration, since
+gear damps the 5.5 GHz signal and moved the attack with the time step. The
+hysteresis bench crosses each threshold once rising and once falling at
+0.35 dB a clock and averages the two, so the ramp's lag cancels. The detector
+bench reads the attack on its rising ramp alone, which lags the static
+threshold by 0.56 to 0.97 dB toward -27 dBm (scratch runs at the four
+corners). The measurement code in `measure/` turns each bench's data
 into figures, and `tests/` holds its tests.
 
-CPU time of the benches on this landing, on this 8-core machine. The CPU
-column is user plus system time of one `signoff sim` run (extraction of the
-two drawn cells included), timed with `/usr/bin/time` in scratch runs beside
-six to nine other simulations, on the circuits before the mixer's current
-bleed except for the gain run beside run A; where a bench was not timed so,
-the column says so. The wall column is the time of each run in run A, where eight or
-nine simulations shared the eight cores. The last column counts the runs of
-each bench in CI.
+CPU time of the benches of this landing, on this 8-core machine. The CPU
+column is user plus system time of one `signoff sim` run at tt (extraction of
+the two drawn cells included), timed with `/usr/bin/time` in scratch runs
+beside two to five other simulations, so each figure is somewhat above what
+the bench takes alone. No bench was timed alone. The last column counts the
+runs of each bench in CI.
 
-| bench | analysis | CPU time of one run | wall time a run in A | runs in CI |
-|---|---|---|---|---|
-| gain | 235 ns transient, controller in the loop | 986 s at tt; 1037 s beside run A, 1029 s and 1149 s beside two earlier CI runs | 11 to 20 min | 12, and 1 for the planted fault |
-| p1db | 8 transients of 50 ns | not timed alone | 22 to 25 min | 4 |
-| s11 | AC in 4 codes and 2 states | 16 s for the three AC benches at tt | 0.3 to 0.4 min | 4 |
-| stability | AC, 0.1 to 100 GHz, 16 sweeps | (with s11) | 0.6 to 0.7 min | 4 |
-| noise | noise at 5.5 GHz | (with s11) | under 0.1 min | 4 |
-| detector | 149 ns ramp, relative tolerance 1e-3 | 378 s at tt | 5 to 7 min | 34 (4 corners, 30 samples) |
-| hysteresis | 363 ns ramp up and down, relative tolerance 1e-3 | 853 s at tt | 13 to 14 min | 4 |
-| adapt | 250 ns step, relative tolerance 1e-3 | 755 s at tt | 10 to 11 min | 4 |
-| two_tone | 250 ns, two tones | not timed alone | 24 min | 1 |
-| stress | 30 ns at -15 dBm | 278 s at ff_cold | 5 min | 1 |
+| bench | analysis | CPU time of one run | runs in CI |
+|---|---|---|---|
+| gain | 235 ns transient, controller in the loop | 236 to 310 s | 12, and 1 for the planted fault |
+| p1db | 8 transients of 50 ns | 450 to 490 s (tt, ss_cold) | 4 |
+| s11, stability, noise | AC and noise | under 20 s together | 4 each |
+| detector | 163 ns rising ramp, trapezoidal, relative tolerance 1e-3 | 147 to 160 s | 34 (4 corners, 30 samples) |
+| hysteresis | 566 ns ramp through each threshold both ways, trapezoidal | 590 to 720 s | 4 |
+| adapt | 250 ns step, trapezoidal | 251 s | 4 |
+| two_tone | 320 ns on the analog channel, two tones | 341 s | 1 |
+| stress | 30 ns at -15 dBm | about 90 s | 3 (`dubalmix_stress.toml`) |
 
-The p1db bench (up to 24.7 minutes of its 30 in run A) and the two-tone
-bench (23.7 minutes) come nearest their time-outs: a machine slower per core,
-or other work at full priority beside CI, would stop them.
+The hysteresis bench grew from 363 to 566 ns, because each window must hold
+the spread of its threshold over corners and mismatch and its lag in both
+directions, in both gain states.
 
 ## Layout
 
@@ -226,7 +248,7 @@ drawing script, and LVS catches it.
 | `layout/` | the drawing scripts of `lna_core` and `mixer_quad`, and `render.py`, which writes `doc/lna_core.png` and `doc/mixer_quad.png` |
 | `benches/` | the benches, and in `records/` the decks that only `make corners` runs |
 | `measure/` | measurement code run after each bench |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `signoff/` | the configurations (`dubalmix.toml`, `dubalmix_stress.toml` for the stress rows at their three corners, and each drawn cell's), the shared cells and benches in `common/`, the locked limits and the open items |
 | `records/` | the configurations of the records and the crossings that CI leaves out |
 | `doc/` | design notes, the design review, and the records of `make corners` |
 | `tests/` | unit tests, test inputs in `cases/`, planted faults in `faults/` |
