@@ -476,8 +476,9 @@ extracted core, beside other simulations, unless they say otherwise.
        four corners without the options: high gain -22.75 (tt), -21.66
        (ss_hot), -22.90 (ss_cold), -22.80 dBm (ff_cold), about 450 s a run.
        The clean-clone CI run of c954bf0, alone on 8 cores, took 14,229 s of
-       CPU (20,880 s for the corners landing), so only 171 s of the
-       14,400 s budget is left for the model bench and the flow.
+       CPU (20,880 s for the corners landing), and a second one of the
+       next commit 15,633 s. The budget of 14,400 s is not met reliably and
+       leaves nothing for the model bench and the flow. Open.
    * - R27
      - The hysteresis bench read each threshold in its ramp's direction,
        about 1.1 dB wide (static 3.13 dB at tt, read 4.27 dB).

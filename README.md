@@ -97,9 +97,12 @@ running, which is the 30 minutes that the specification aims at. That budget
 must also hold the model bench and the controller's flow, which are not built
 yet. Run A printed
 "CI CPU time: 14133.335 s user, 96.052 s system, 2190.060 s wall", that is
-14,229 s of CPU, within the 14,400 s but with only 171 s left for the model
-and the flow, and CI took 2193 s in all. On a 2-core machine that CPU time
-would come close to CI's two-hour limit.
+14,229 s of CPU, and CI took 2193 s in all. A second clean-clone run of the
+next commit (documentation only), also alone, printed "CI CPU time: 15512.620 s user, 120.151 s system, 2369.968 s wall", that is
+15,633 s and over the budget. The same work therefore costs 14,200 to
+15,600 s from run to run, which is not reliably within 14,400 s, and leaves
+nothing for the model and the flow. The budget is not met. On a 2-core
+machine that CPU time would fill CI's two-hour limit.
 
 ## Use
 
