@@ -41,7 +41,8 @@ corners: build gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners | tee build/corners.log
 	$(SIGNOFF) sim $(STRESS) stress --corner ff_cold,ss_cold_high,ff_wcs -j $(JOBS) --out build/corners_stress | tee build/corners_stress.log
 	$(SIGNOFF) sim $(RECORDS) detector hysteresis --corner $(CORNERS) --at edge=1,2 --samples 0 -j $(JOBS) --out build/records_edges | tee build/records_edges.log
-	$(SIGNOFF) sim $(RECORDS) code_edges --corner ss_hot,ss_bcs --samples 0 -j $(JOBS) --out build/records_code_edges | tee build/records_code_edges.log
+	$(SIGNOFF) sim $(RECORDS) lna_band --corner $(CORNERS),ss_bcs -j $(JOBS) --out build/records_lna_band | tee build/records_lna_band.log
+	$(SIGNOFF) sim $(RECORDS) code_edges --corner $(CORNERS),ss_bcs --samples 0 -j $(JOBS) --out build/records_code_edges | tee build/records_code_edges.log
 	$(SIGNOFF) sim $(RECORDS) lo_level --corner $(CORNERS) --at lo_amp=0.1416,0.2,0.2825 --samples 0 -j $(JOBS) --out build/records_lo | tee build/records_lo.log
 	$(SIGNOFF) sim $(RECORDS) hysteresis comparator_offset --corner tt --samples 30 -j $(JOBS) --out build/records_mismatch | tee build/records_mismatch.log
 	$(SIGNOFF) sim $(RECORDS) rppd_noise --corner $(CORNERS) -j $(JOBS) --out build/records_rppd | tee build/records_rppd.log

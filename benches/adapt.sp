@@ -54,9 +54,6 @@ save v(gain_state) v(xdut.cmp) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm
 * A relative tolerance of 1e-3 for this transient, as in the detector bench, halves its CPU time;
 * the design review (R21) gives the figures read with both tolerances.
 option reltol=1e-3
-* The controller's output bridges are ideal sources, and without these tolerances the transient
-* stops with "timestep too small" on their branches at the first clock after reset.
-option abstol=1e-10 chgtol=1e-15
 * Trapezoidal integration, because gear's numerical damping at 5.5 GHz takes about 0.1 dB off the
 * tank and the detector's stages at a 4 ps step, which is a comparator decision on the attack.
 option method=trap

@@ -22,8 +22,9 @@ dubalmix detector: attack threshold on a rising ramp of 0.35 dB a clock, forced 
 .param p_end={edge == 0 ? -28 : -25}
 .csparam t_stop={20e-9 + (p_end - p_start) / 3.5e7}
 
-* time step, for the convergence check
-.param max_step=4e-12
+* time step, for the convergence check: with trapezoidal integration 8 ps reads the attack at tt
+* within 0.002 dB of 4 ps, at two thirds of its CPU time (design review, R31)
+.param max_step=8e-12
 .csparam max_step={max_step}
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
@@ -76,9 +77,6 @@ save v(xdut.cmp) v(p_dbm) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_
 * benches, halves its CPU time. The attack is read at a comparator decision, so to one clock of
 * ramp (0.35 dB); the design review (R21) gives the attacks read with both tolerances.
 option reltol=1e-3
-* The controller's output bridges are ideal sources, and without these tolerances the transient
-* stops with "timestep too small" on their branches at the first clock after reset.
-option abstol=1e-10 chgtol=1e-15
 * Trapezoidal integration, because gear's numerical damping at 5.5 GHz takes about 0.1 dB off the
 * tank and the detector's stages at a 4 ps step, which is a comparator decision on the attack.
 option method=trap

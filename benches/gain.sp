@@ -65,7 +65,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) i(vsupply) v(gain_state) v(vdd) v(xdut.tank_p) @n.xdut.xchannel.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xdut.xchannel.xlna.xlt_p.l1[i]
-tran 2p 235n 0 4p
+* Trapezoidal integration with an 8 ps step and a relative tolerance of 1e-3 take 135 s of CPU
+* at tt against 252 s with gear at 4 ps and 1e-4; gear's damping at 5.5 GHz had read 0.07 dB low.
+* The design review (R26, R31) gives the gain at both steps and both tolerances.
+option method=trap reltol=1e-3
+tran 2p 235n 0 8p
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(xdut.tank_p) from=15n to=20n

@@ -31,8 +31,9 @@ dubalmix hysteresis: attack and release thresholds, each read on a ramp through 
 .csparam bottom_time={t_bottom}
 .csparam t_stop={t_end}
 
-* time step, for the convergence check
-.param max_step=4e-12
+* time step, for the convergence check: with trapezoidal integration 8 ps and 6 ps read the same
+* four thresholds at tt, and 4 ps one comparator decision apart on one of them (design review, R31)
+.param max_step=8e-12
 .csparam max_step={max_step}
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix
@@ -89,9 +90,6 @@ save v(xdut.cmp) v(p_dbm) v(vdd) v(gain_state) v(xdut.tank_p) @n.xdut.xchannel.x
 * A relative tolerance of 1e-3 for this transient, as in the detector bench, halves its CPU time;
 * the design review (R21) gives the figures read with both tolerances.
 option reltol=1e-3
-* The controller's output bridges are ideal sources, and without these tolerances the transient
-* stops with "timestep too small" on their branches at the first clock after reset.
-option abstol=1e-10 chgtol=1e-15
 * Trapezoidal integration, because gear's numerical damping at 5.5 GHz takes about 0.1 dB off the
 * tank and the detector's stages at a 4 ps step, which is a comparator decision on the attack.
 option method=trap

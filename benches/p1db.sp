@@ -46,6 +46,8 @@ rref ref_low_drive ref_low 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Each transient runs with trapezoidal integration at an 8 ps step, set after each reset: IP1dB at
+* tt lies within 0.05 dB of gear at 4 ps, at 62% of its CPU time (design review, R26 and R31).
 op
 let source_vdsat = abs(@n.xdut.xbuffer.xsrc_p.nsg13_lv_pmos[vdss])
 echo follower_source_vdsat_v = $&source_vdsat
@@ -66,7 +68,8 @@ foreach power 40 24 21 18
   alterparam amplitude = $&emf
   reset
   save v(if_p) v(if_n) @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xmixer.xgm.xgm_n.nsg13_lv_nmos[ids]
-  tran 2p 50n 0 4p
+  option method=trap
+  tran 2p 50n 0 8p
   wrdata p1db_hg_{$power}.dat v(if_p) v(if_n)
   echo "hg $power -$power" >> p1db.txt
 
@@ -87,7 +90,8 @@ foreach power 30 14 11 8
   alterparam amplitude = $&emf
   reset
   save v(if_p) v(if_n) @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @n.xdut.xmixer.xgm.xgm_n.nsg13_lv_nmos[ids]
-  tran 2p 50n 0 4p
+  option method=trap
+  tran 2p 50n 0 8p
   wrdata p1db_lg_{$power}.dat v(if_p) v(if_n)
   echo "lg $power -$power" >> p1db.txt
 

@@ -52,7 +52,10 @@ save v(if_p) v(if_n) v(tank_p) @n.xdut.xmixer.xgm.xgm_p.nsg13_lv_nmos[ids] @l.xd
 
 * The window opens three buffer coupling time constants (3 x 40 ns) after the tones start,
 * and holds one period of the 5 MHz tone spacing.
-tran 2p 320n 0 4p
+* Trapezoidal integration at an 8 ps step, as in the gain bench; the design review (R26, R31)
+* gives IIP3 against gear at 4 ps.
+option method=trap
+tran 2p 320n 0 8p
 
 * bias before the signal settles, to compare across benches
 meas tran tank_dc_v avg v(tank_p) from=15n to=20n
