@@ -31,9 +31,10 @@ dubalmix hysteresis: attack and release thresholds, each read on a ramp through 
 .csparam bottom_time={t_bottom}
 .csparam t_stop={t_end}
 
-* time step, for the convergence check: with trapezoidal integration 8 ps and 6 ps read the same
-* four thresholds at tt, and 4 ps one comparator decision apart on one of them (design review, R31)
-.param max_step=8e-12
+* time step, for the convergence check: with trapezoidal integration the hysteresis at tt read
+* 4.722 dB at 2 ps and 4.723 dB at 4 ps, and 4.551 dB at 6 and 8 ps, one comparator decision
+* apart on one of its four crossings (design review, R31)
+.param max_step=4e-12
 .csparam max_step={max_step}
 
 xdut rf_p rf_n lo_p lo_n if_p if_n band0 band1 mode0 mode1 clk rst_n gain_state iref vdd 0 dubalmix

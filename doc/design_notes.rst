@@ -540,3 +540,18 @@ to 2.6 kohm instead, which loads the tank and lowers its peak. The mixer
 makes the gain back with half the degeneration and 770 ohm loads. The bias
 block's currents rise about 29% from 1.08 to 1.32 V at ss and -40 C, which
 is left as it is.
+
+CI over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~
+
+Two clean-clone CI runs of the same circuits took 14,229 and 15,633 s of
+CPU against 14,400 s, and left nothing for the model bench and the flow. The
+gain, p1db and two-tone benches ran with gear at a 4 ps step, and their time
+was set by that step. Gear also read the gain about 0.07 dB low. Trapezoidal
+integration at an 8 ps step reads the gain, IP1dB and IIP3 within 0.05 dB of
+the earlier figures. With a relative tolerance of 1e-3 in the gain bench,
+a gain run fell from 252 to 135 s at tt and a p1db run from about 470 to
+290 s. The detector and hysteresis decks, already trapezoidal, went to 8 ps
+as well. The abstol and chgtol that the detector decks kept for the
+controller's ideal output bridges were taken out, since the bridges now
+drive through 1 kohm.
