@@ -17,12 +17,16 @@ dubalmix hysteresis: attack and release thresholds, each read on a ramp through 
 * for the lag each way. A threshold outside its window fails in the post script.
 * At the band edges, which are records, the thresholds spread further and the release window
 * starts with a step up to r_start.
+* wide = 1, for the mismatch record, starts the release window higher and ends it higher: with
+* the corners' window, 6 of the first 22 samples at tt had their release above it, in samples
+* whose attack also read high.
 .param rate=3.5e7
+.param wide=0
 .param a_low={edge == 0 ? -33.9 : -33.4}
 .param a_high={edge == 0 ? -28.2 : -27.5}
-.param r_start={edge == 0 ? a_low : -32.5}
+.param r_start={wide > 0 ? -31.2 : edge == 0 ? a_low : -32.5}
 .param r_low={edge == 0 ? -38 : -39}
-.param r_high={edge == 0 ? -33.2 : -32}
+.param r_high={wide > 0 ? -31.5 : edge == 0 ? -33.2 : -32}
 .param t_top={20e-9 + (a_high - a_low) / rate}
 .param t_foot={t_top + (a_high - a_low) / rate}
 .param t_bottom={t_foot + 0.1e-9 + (r_start - r_low) / rate}
