@@ -551,7 +551,9 @@ was set by that step. Gear also read the gain about 0.07 dB low. Trapezoidal
 integration at an 8 ps step reads the gain, IP1dB and IIP3 within 0.05 dB of
 the earlier figures. With a relative tolerance of 1e-3 in the gain bench,
 a gain run fell from 252 to 135 s at tt and a p1db run from about 470 to
-290 s. The detector and hysteresis decks, already trapezoidal, went to 8 ps
-as well. The abstol and chgtol that the detector decks kept for the
+290 s. The detector deck, already trapezoidal, went to 8 ps as well, where
+its attack matches 4 ps. The hysteresis deck went to 8 ps too and read
+4.551 dB at tt, against 4.722 dB at 2 ps: one comparator decision on one of
+its four crossings. It went back to 4 ps, which reads 4.723 dB. The abstol and chgtol that the detector decks kept for the
 controller's ideal output bridges were taken out, since the bridges now
 drive through 1 kohm.

@@ -451,14 +451,15 @@ extracted core, beside other simulations, unless they say otherwise.
        damping is now 780 ohm in series with 13 fF, whose conductance rises
        with frequency and falls at bcs, against a plain 5.9 kohm rppd. The
        codes sit about 1% low (5.195, 5.34, 5.525 and 5.705 GHz at tt).
-     - Gain bench with its new ``f_test`` and ``code`` parameters, scratch
-       runs. Least of the points run: 15.62 dB (ss_bcs, 5.15 GHz, code 3),
-       15.70 dB (ss_hot, 5.495 GHz, code 2), 17.39 dB (ss_cold), 17.90 dB
-       (tt), 19.09 dB (ff_cold). Far edges at ss_hot 15.70 to 16.33 dB and
-       at ss_bcs 15.62 to 15.77 dB. Some of these points ran before the
-       Gm-pair change of R28 and some after it (the Records page says which).
-       No search over every frequency was made; the model will print the
-       least figure. ``make corners`` runs the far edges as a record.
+     - Records of ``make corners`` on these circuits (the Records page,
+       "LNA gain over each band code" and "Conversion gain at both edges of
+       every code"). The LNA's AC sweep in 5 MHz steps puts each code's least
+       at one of its edges at every corner. The gain bench at both edges of
+       every code at tt, ss_hot, ss_cold, ff_cold and ss_bcs: least 15.65 dB
+       (ss_bcs, 5.495 GHz, code 2), 16.05 dB at ss_hot, 17.93 dB at tt and
+       ss_cold, 19.12 dB at ff_cold. Every edge keeps the 1 dB aim. No
+       frequency inside a code went through the gain bench; the model will
+       print the least figure over the band.
    * - R26
      - The global options rshunt, abstol and chgtol cost 77% of a gain run,
        and CI's CPU was counted in a unit that grew.
@@ -532,11 +533,22 @@ extracted core, beside other simulations, unless they say otherwise.
        4 ps, -31.47 at 2 ps.
      - medium
      - Gear integration damps the 5.5 GHz signal (a loss of about
-       theta^3/4 on every capacitor, theta = omega h). The detector,
-       hysteresis and adapt decks use trapezoidal integration.
-     - At tt, 4 ps against 2 ps: attack -31.107 / -31.111 dBm, static
-       hysteresis 4.550 / 4.550 dB, adapt entry 52.188 / 52.187 ns, held
-       147.81 / 147.81 ns, at about the same CPU time as gear. On the
-       detector alone, four times the rectifier's sink current moved the
-       threshold as much as halving the step, so the rectifier was not the
-       cause.
+       theta^3/4 on every capacitor, theta = omega h). Every transient bench
+       but the stress bench now uses trapezoidal integration. The detector,
+       gain, p1db and two-tone benches run at 8 ps, the hysteresis and adapt
+       benches at 4 ps.
+     - Scratch ``signoff sim`` runs at tt on the circuits of c954bf0, each
+       bench at its step against half of it (and twice it where that was
+       the choice). Detector: attack -30.069 dBm at 8 ps, -30.070 dBm at
+       4 ps. Hysteresis: 4.723 dB at 4 ps, 4.722 dB at 2 ps, 4.551 dB at 6
+       and 8 ps; between 4 and 2 ps the static attack moved from -30.655 to
+       -30.826 dBm and the release from -35.378 to -35.547 dBm, one
+       comparator decision on one crossing of each, which leaves the
+       hysteresis in place. Adapt: entry 52.186 ns at 4 ps, 52.187 ns at
+       2 ps and at 8 ps; held 147.81 ns at each. Gain: 18.341 dB at 4 ps and
+       18.330 dB at 8 ps (relative tolerance 1e-4), 18.320 dB at 8 ps and
+       1e-3 (the bench's), 18.276 dB with gear at 4 ps. IP1dB at 8 ps:
+       -22.071 and -11.706 dBm, against -22.025 and -11.713 dBm with gear at
+       4 ps in run A. IIP3 at 8 ps: -2.42 dBm, against -2.47 dBm with gear at
+       4 ps in run A. A trapezoidal p1db run at 4 ps did not finish within
+       its time-out beside other work, so p1db has no half-step figure.

@@ -192,8 +192,12 @@ state holds from the start. Each bench's supply has 0.1 ohm and each held pin
 1 kohm of source resistance, and the controller drives its pins through
 1 kohm, because ideal sources there stopped transients at clock edges.
 
-The detector, hysteresis and adapt decks use trapezoidal integration, since
-gear damps the 5.5 GHz signal and moved the attack with the time step. The
+The transient benches but the stress bench use trapezoidal integration,
+since gear damps the 5.5 GHz signal: it moved the attack with the time step
+and read the gain 0.07 dB low. The gain, p1db, two-tone and detector benches
+run at an 8 ps step, and the hysteresis and adapt benches at 4 ps; each
+figure was compared at tt with the same bench at half or twice its step (the
+design review, R26 and R31). The
 hysteresis bench crosses each threshold once rising and once falling at
 0.35 dB a clock and averages the two, so the ramp's lag cancels. The detector
 bench reads the attack on its rising ramp alone, which lags the static
