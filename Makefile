@@ -26,7 +26,7 @@ build/agc_ctrl.vvp: rtl/agc_ctrl.sv
 
 # device figures at the four corners
 devices: build gds
-	@echo "make devices: the devices bench at the four corners, about a minute"
+	@echo "make devices: the devices bench at the four corners, about 10 seconds"
 	$(SIGNOFF) sim $(CONFIG) devices --corner $(CORNERS) -j $(JOBS) --out build/devices
 
 # whole channel at typical: -50 dBm at 5.54 GHz against a 5.50 GHz LO
@@ -37,7 +37,7 @@ typical: build gds
 
 # every bench at every corner, then the records that CI leaves out
 corners: build gds
-	@echo "make corners: every bench at four corners, then the records; about 6 CPU hours"
+	@echo "make corners: every bench at four corners, then the records; about 17 CPU hours, 2 to 3 hours on 8 cores"
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/corners | tee build/corners.log
 	$(SIGNOFF) sim $(STRESS) stress --corner ff_cold,ss_cold_high,ff_wcs -j $(JOBS) --out build/corners_stress | tee build/corners_stress.log
 	$(SIGNOFF) sim $(RECORDS) detector hysteresis --corner $(CORNERS) --at edge=1,2 --samples 0 -j $(JOBS) --out build/records_edges | tee build/records_edges.log
@@ -71,7 +71,7 @@ model:
 
 # transistor two-tone at typical; the model's records are not built yet
 sweeps: build gds
-	@echo "make sweeps: the transistor two-tone at tt, about 6 minutes"
+	@echo "make sweeps: the transistor two-tone at tt, about 5 minutes"
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out build/sweeps | tee build/sweeps.log
 	@echo "make sweeps: the model's two-tone and dynamic-range records are not built yet; they stand in signoff/pending"
 
@@ -83,7 +83,7 @@ unit:
 
 # every configuration in signoff/, whole
 signoff: build gds
-	@echo "make signoff: signoff run on every configuration in signoff/; about an hour on 8 cores"
+	@echo "make signoff: signoff run on every configuration in signoff/; about 30 minutes on 8 cores"
 	@status=0; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		$(SIGNOFF) run $$config || status=1; \

@@ -98,8 +98,8 @@ option reltol=1e-3
 * Trapezoidal integration, because gear's numerical damping at 5.5 GHz takes about 0.1 dB off the
 * tank and the detector's stages at a 4 ps step, which is a comparator decision on the attack.
 option method=trap
-* Looser absolute tolerances: without them this deck took 909 s of CPU alone at tt, against 614 s
-* with them beside other runs, for the same figure (4.7227 dB both ways; design review, R26).
+* Looser absolute tolerances: this deck took 809 s of CPU alone at tt with them and 909 s without,
+* for the same figure (4.7227 dB both ways; design review, R26).
 option abstol=1e-10 chgtol=1e-15
 tran 2p $&t_stop 0 $&max_step
 

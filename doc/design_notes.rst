@@ -557,3 +557,24 @@ its attack matches 4 ps. The hysteresis deck went to 8 ps too and read
 its four crossings. It went back to 4 ps, which reads 4.723 dB. The abstol and chgtol that the detector decks kept for the
 controller's ideal output bridges were taken out, since the bridges now
 drive through 1 kohm.
+
+Tolerances that the hysteresis deck still needs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With abstol and chgtol taken out with the others, the hysteresis deck read
+the same 4.7227 dB at tt but took 909 s of CPU alone, against 809 s with
+them, while the detector deck at 8 ps took no longer without them. The
+hysteresis deck keeps them in its own ``.control`` block.
+
+Mismatch samples outside the hysteresis window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first run of the 30-sample record, 6 of the first 22 samples gave no
+figure: their release lay above the release window, which started where the
+attack window ended, at -33.9 dBm. Those were the samples whose attack also
+read high, since a detector offset moves both thresholds, and the release by
+more. The record now widens the release window (``wide = 1``: it starts
+with a step up to -31.2 dBm and ends at -31.5 dBm), which CI's rows at the
+four corners do not need and do not pay for. In the samples run so far the
+hysteresis falls as the attack rises, to 3.50 dB where the attack reads
+-29.60 dBm.

@@ -35,36 +35,37 @@ Every figure below comes from the whole channel with `lna_core` and
 `mixer_quad` simulated from their extracted layouts and every other block from
 its schematic, with the controller in the loop in the transient benches. The
 model's figures do not exist yet. "Worst" is the worst of tt, ss_hot (1.08 V,
-85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The runs named
-in the last column are:
+85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The run named
+in the last column is:
 
-- A: the clean-clone CI run of this landing (commit c954bf0, `.ci/run` with an
-  empty HOME, nothing else running on the 8-core machine). It ran `signoff
-  run` on every configuration and ended SIGNOFF OPEN on `dubalmix`, with only
-  the model and controller parts open, and SIGNOFF PASS on `dubalmix_stress`,
-  `lna_core` and `mixer_quad`.
+- B: the clean-clone CI run of commit 7e01f34 (`.ci/run` with an empty HOME,
+  nothing else running on the 8-core machine, a copy of the shared folder
+  beside the clone). It ran `signoff run` on every configuration and ended
+  SIGNOFF OPEN on `dubalmix`, with only the model and controller parts open,
+  and SIGNOFF PASS on `dubalmix_stress`, `lna_core` and `mixer_quad`. It
+  printed "CI CPU time: 11562.543 s user, 96.604 s system, 1735.171 s wall".
 
 | row | limit | worst (corner) | range over corners | status | run |
 |---|---|---|---|---|---|
-| conversion gain, high gain, tt | at least 14 dB | 18.28 dB (tt) | | met | A |
-| conversion gain, high gain | at least 14 dB | 16.65 dB (ss_hot) | 16.65 to 19.24 dB | met | A |
-| gain step | 8 to 12 dB | 10.37 dB (ss_cold) | 10.22 to 10.37 dB | met | A |
-| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 16.33 dB (ss_hot, 5.85 GHz) | 16.33 to 19.10 dB | met | A |
-| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.41 dB (ss_cold, 5.85 GHz) | 10.19 to 10.41 dB | met | A |
-| supply power, high gain, tt | at most 18 mW | 16.32 mW (tt) | | met | A |
-| LNA noise figure, 5.5 GHz | at most 5 dB | 4.02 dB (ss_hot) | 2.31 to 4.02 dB | met | A |
-| S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -12.00 dB (ff_cold) | -21.35 to -12.00 dB | met | A |
-| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0552 (ss_cold) | 1.0552 to 1.0575 | met | A |
-| input P1dB, high gain | at least -24 dBm | -22.80 dBm (ff_cold) | -22.80 to -21.44 dBm | met | A |
-| input P1dB, low gain | at least -14 dBm | -12.50 dBm (ff_cold) | -12.50 to -11.25 dBm | met | A |
-| detector attack, on a rising ramp | -34 to -27 dBm | -28.98 dBm (ss_hot) | -30.09 to -28.98 dBm | met | A |
-| detector attack, mismatch at tt | -34 to -27 dBm | -29.02 dBm | -30.77 to -29.02 dBm over 30 samples | met | A |
-| release below attack, static thresholds | 3 to 6 dB | 4.72 dB (ss_hot) | 4.39 to 4.72 dB | met | A |
-| low-gain state entered after the step | at most 100 ns | 52.19 ns | 52.19 ns at every corner | met | A |
-| low-gain state held after entry | at least 100 ns | 147.81 ns | 147.81 ns at every corner | met | A |
-| largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.32 V | 1.32 V at ff_cold, ss_cold_high and ff_wcs | met | A |
-| largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | 0.063 to 0.070 V | met | A |
-| two-tone IIP3, low gain (stretch) | at least 0 dBm | -2.47 dBm (tt) | | missed (stretch) | A |
+| conversion gain, high gain, tt | at least 14 dB | 18.32 dB (tt) | | met | B |
+| conversion gain, high gain | at least 14 dB | 16.69 dB (ss_hot) | 16.69 to 19.29 dB | met | B |
+| gain step | 8 to 12 dB | 10.37 dB (ss_cold) | 10.22 to 10.37 dB | met | B |
+| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 16.38 dB (ss_hot, 5.85 GHz) | 16.38 to 19.15 dB | met | B |
+| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.42 dB (ss_cold, 5.85 GHz) | 10.19 to 10.42 dB | met | B |
+| supply power, high gain, tt | at most 18 mW | 16.32 mW (tt) | | met | B |
+| LNA noise figure, 5.5 GHz | at most 5 dB | 4.02 dB (ss_hot) | 2.31 to 4.02 dB | met | B |
+| S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -12.00 dB (ff_cold) | -21.35 to -12.00 dB | met | B |
+| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0552 (ss_cold) | 1.0552 to 1.0575 | met | B |
+| input P1dB, high gain | at least -24 dBm | -22.84 dBm (ff_cold) | -22.84 to -21.49 dBm | met | B |
+| input P1dB, low gain | at least -14 dBm | -12.52 dBm (ff_cold) | -12.52 to -11.21 dBm | met | B |
+| detector attack, on a rising ramp | -34 to -27 dBm | -28.97 dBm (ss_hot) | -30.09 to -28.97 dBm | met | B |
+| detector attack, mismatch at tt | -34 to -27 dBm | -29.02 dBm | -30.77 to -29.02 dBm over 30 samples | met | B |
+| release below attack, static thresholds | 3 to 6 dB | 4.39 dB (ss_cold) | 4.39 to 4.72 dB | met | B |
+| low-gain state entered after the step | at most 100 ns | 52.19 ns | 52.19 ns at every corner | met | B |
+| low-gain state held after entry | at least 100 ns | 147.81 ns | 147.81 ns at every corner | met | B |
+| largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.32 V | 1.32 V at ff_cold, ss_cold_high and ff_wcs | met | B |
+| largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | 0.063 to 0.070 V | met | B |
+| two-tone IIP3, low gain (stretch) | at least 0 dBm | -2.42 dBm (tt) | | missed (stretch) | B |
 | model against transistors | within 1 dB | | | not built | |
 | dynamic range in 20 MHz, model (stretch) | at least 70 dB | | | not built | |
 | controller bench, reset test, flow | | | | not built | |
@@ -76,18 +77,20 @@ largest drain-source voltage is 1.3034 V (a tank cascode at ss_cold_high),
 1.2631 V at ff_wcs and 1.2730 V at ff_cold. The stress rows run in their own
 configuration, `signoff/dubalmix_stress.toml`, at those three corners. The
 least mu lies at the 100 GHz end of the sweep at every corner. The detector
-attack row reads the attack on a rising ramp, which lags the static threshold
-by 0.56 to 0.97 dB toward -27 dBm. The hysteresis row averages a rising and a
-falling crossing of each threshold, so it is static. The two-tone window one
-IF period earlier reads -2.51 dBm. Each drawn cell passes its own sign-off
-(`signoff/lna_core.toml`, `signoff/mixer_quad.toml`) in run A, with zero DRC
-errors, an LVS match and its row met at the four corners.
-
-The LO record was not rerun on this landing. One scratch run on the mixer of
-c954bf0 gave a 0.88 dB loss for the LO 3 dB under at ss_hot, within the
-1 dB rule. The other corners and the LO 3 dB over were not run (the Records
-page keeps the earlier record). The detector's reading is one comparator
+attack row reads the attack on a rising ramp, which in run B lies 0.59 to
+0.97 dB above the static attack of the hysteresis bench, toward -27 dBm. The
+hysteresis row averages a rising and a falling crossing of each threshold,
+so it is static. The two-tone window one IF period earlier reads -2.46 dBm.
+Each drawn cell passes its own sign-off (`signoff/lna_core.toml`,
+`signoff/mixer_quad.toml`) in run B, with zero DRC errors, an LVS match and
+its row met at the four corners. The detector's reading is one comparator
 decision, so it moves in steps of 0.35 dB of ramp.
+
+The records that CI leaves out (the Records page) were run on the same
+circuits. The gain at both edges of every band code, at the four corners and
+the ss_bcs crossing, is at least 15.65 dB (ss_bcs, 5.495 GHz in code 2). The
+LO 3 dB under or over moves the gain by at most 0.88 dB. The hysteresis over
+30 mismatch samples is on that page, with how many samples were run.
 
 ### CPU time
 
@@ -95,14 +98,14 @@ CI's CPU time is held in seconds: at most 14,400 s of user and system time
 for one `.ci/run` in a clean clone on an 8-core machine with nothing else
 running, which is the 30 minutes that the specification aims at. That budget
 must also hold the model bench and the controller's flow, which are not built
-yet. Run A printed
-"CI CPU time: 14133.335 s user, 96.052 s system, 2190.060 s wall", that is
-14,229 s of CPU, and CI took 2193 s in all. A second clean-clone run of the
-next commit (documentation only), also alone, printed "CI CPU time: 15512.620 s user, 120.151 s system, 2369.968 s wall", that is
-15,633 s and over the budget. The same work therefore costs 14,200 to
-15,600 s from run to run, which is not reliably within 14,400 s, and leaves
-nothing for the model and the flow. The budget is not met. On a 2-core
-machine that CPU time would fill CI's two-hour limit.
+yet. Run B printed
+"CI CPU time: 11562.543 s user, 96.604 s system, 1735.171 s wall", that is
+11,659 s of CPU, and CI took 1739 s in all. This leaves about 2,700 s for the
+model bench and the flow. Two clean-clone runs of the circuits before the
+benches' change of integration took 14,229 and 15,633 s, so the same work
+moves by about 10% from run to run; a run of 11,659 s may come to about
+12,800 s. On a 2-core machine, CI's CPU time of run B would take about
+97 minutes of CI's two hours.
 
 ## Use
 
@@ -128,7 +131,7 @@ about how long it takes before it starts.
 | target | what it runs |
 |---|---|
 | `make layout` | draws `lna_core` and `mixer_quad` into `build/layout/`, signs each off on its own (DRC, LVS, extraction, one row on the block), then runs the gain, noise and s11 benches of the whole channel at tt on the extracted core |
-| `make corners` | every bench at the four corners, the stress bench at its three corners, the detector and hysteresis at both band edges, the far edges of every band code at ss_hot and ss_bcs, the LO record, the 30-sample hysteresis and comparator offset records, the rppd noise check and the crossings of the specification's ranges |
+| `make corners` | every bench at the four corners, the stress bench at its three corners, the detector and hysteresis at both band edges, the LNA's sweep over each band code and the gain at both edges of every code at the four corners and ss_bcs, the LO record, the 30-sample hysteresis and comparator offset records, the rppd noise check and the crossings of the specification's ranges |
 | `make devices` | device figures at the four corners |
 | `make sweeps` | the transistor two-tone at tt |
 | `make model` | stops with an error: the model is not built yet and stands in `signoff/pending` |
@@ -163,8 +166,7 @@ mode 01 (forced high gain) is -15 dBm. At that input the stress bench finds
 exactly 1.32 V from gate to bulk where a gate is driven straight from a pin,
 and at most 1.3034 V from drain to source (a tank cascode at slow devices,
 1.32 V and -40 C), within the 1.32 V limit at ff_cold, ss_cold_high and
-ff_wcs (scratch runs before the commit of run A; CI's figures are in the
-results).
+ff_wcs (run B).
 
 ## Changes from the published receiver
 
@@ -205,25 +207,30 @@ threshold by 0.56 to 0.97 dB toward -27 dBm (scratch runs at the four
 corners). The measurement code in `measure/` turns each bench's data
 into figures, and `tests/` holds its tests.
 
-CPU time of the benches of this landing, on this 8-core machine. The CPU
-column is user plus system time of one `signoff sim` run at tt (extraction of
-the two drawn cells included), timed with `/usr/bin/time` in scratch runs
-beside two to five other simulations, so each figure is somewhat above what
-the bench takes alone. No bench was timed alone. The last column counts the
+CPU time of each bench, alone: one `signoff sim` run at tt (ff_cold for the
+stress bench) on commit 1c701c8, or 7e01f34 for the hysteresis bench, in a
+clean clone, one after another with nothing else running on the 8-core
+machine, timed with `/usr/bin/time` as user plus system time. Each run
+includes the extraction of the two drawn cells. The last column counts the
 runs of each bench in CI.
 
-| bench | analysis | CPU time of one run | runs in CI |
+| bench | analysis | CPU time of one run, alone | runs in CI |
 |---|---|---|---|
-| gain | 235 ns transient, controller in the loop | 236 to 310 s | 12, and 1 for the planted fault |
-| p1db | 8 transients of 50 ns | 450 to 490 s (tt, ss_cold) | 4 |
-| s11, stability, noise | AC and noise | under 20 s together | 4 each |
-| detector | 163 ns rising ramp, trapezoidal, relative tolerance 1e-3 | 147 to 160 s | 34 (4 corners, 30 samples) |
-| hysteresis | 566 ns ramp through each threshold both ways, trapezoidal | 590 to 720 s | 4 |
-| adapt | 250 ns step, trapezoidal | 251 s | 4 |
-| two_tone | 320 ns on the analog channel, two tones | 341 s | 1 |
-| stress | 30 ns at -15 dBm | about 90 s | 3 (`dubalmix_stress.toml`) |
+| gain (`make typical`, which also draws the cells) | 235 ns, trapezoidal at 8 ps, relative tolerance 1e-3, controller in the loop | 223 s | 12, and 1 for the planted fault |
+| p1db | 8 transients of 50 ns, trapezoidal at 8 ps | 374 s | 4 |
+| s11, stability, noise | AC and noise | 14, 17 and 5 s | 4 each |
+| detector | 163 ns rising ramp, trapezoidal at 8 ps, relative tolerance 1e-3 | 110 s | 34 (4 corners, 30 samples) |
+| hysteresis | 600 ns through each threshold both ways, trapezoidal at 4 ps | 809 s (909 s without its abstol and chgtol) | 4 |
+| adapt | 250 ns step, trapezoidal at 4 ps | 414 s | 4 |
+| two_tone (`make sweeps`) | 320 ns on the analog channel, two tones, trapezoidal at 8 ps | 312 s | 1 |
+| stress | 30 ns at -15 dBm, gear at 4 ps | 113 s (ff_cold) | 3 (`dubalmix_stress.toml`) |
 
-The hysteresis bench grew from 363 to 566 ns, because each window must hold
+The same gain deck took 135 s of CPU beside seven other runs, the adapt deck
+about 285 s and the hysteresis deck 614 s. On this machine a bench's CPU time
+alone was up to 65% above its time beside other runs, which no run here
+explains; the table gives the alone figures that the budget asks for.
+
+The hysteresis bench grew from 363 to 600 ns, because each window must hold
 the spread of its threshold over corners and mismatch and its lag in both
 directions, in both gain states.
 
@@ -241,7 +248,8 @@ the two pictures below from the GDS files.
 | `lna_core` | 6308.5 um2 | 179.9 fF | `doc/lna_core.png` |
 | `mixer_quad` | 449.2 um2 | 76.6 fF | `doc/mixer_quad.png` |
 
-Both figures come from `signoff run` on each cell's own configuration in run A. The
+Both figures come from `signoff run` on each cell's own configuration in the
+CI run of c954bf0, and run B, with the same drawings, printed the same areas. The
 coils and the rest of the channel stay schematic. The planted layout fault
 (`tests/faults/mixer_quad_gates_crossed.patch`) crosses two quad gates in the
 drawing script, and LVS catches it.
