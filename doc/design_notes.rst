@@ -363,7 +363,7 @@ Stability sweep with no inner minimum
 
 The least mu sat at the 20 GHz end of the sweep. Sweeping the schematic to
 100 GHz showed mu falling steadily toward 1 (1.022 at 20 GHz, 1.011 at 50 GHz,
-1.006 at 100 GHz at tt in code 0), with the tank port's |S22| rising toward 1
+1.006 at 100 GHz at tt in code 0), with the magnitude of the tank port's S22 rising toward 1
 as both ports become reactive, so there was no minimum inside any sweep. The
 extracted core adds coupling between the ports, and its mu has a minimum near
 40 to 70 GHz at every corner, 1.0025 at ss_cold being the least. The bench

@@ -56,7 +56,7 @@ transistors, made with ``signoff sim`` or ``make corners``.
      - high
      - Cascode over the CG pair.
      - s11 prints Zin at 5.5 GHz in both states, and gain_step runs at every
-       corner: |Zin| at 5.5 GHz is 68 to 98 ohm differential over the corners,
+       corner: the magnitude of Zin at 5.5 GHz is 68 to 98 ohm differential over the corners,
        within 2 ohm between the states, and the gain step is 8.7 to 11.3 dB.
    * - R5
      - NF at ss_hot 5.1 dB with a fixed CG current.
