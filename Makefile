@@ -57,7 +57,7 @@ gds:
 	done
 
 layout: build gds
-	@echo "make layout: sign-off of each drawn cell, then the whole channel at tt on the extracted core; about 7 minutes"
+	@echo "make layout: sign-off of each drawn cell, then the whole channel at tt on the extracted core; about 4 minutes"
 	@status=0; for cell in $(LAYOUT_CELLS); do \
 		$(SIGNOFF) run signoff/$$cell.toml || status=1; \
 	done; \

@@ -536,7 +536,8 @@ extracted core, beside other simulations, unless they say otherwise.
        the rppd noise, the crossings, and over mismatch the hysteresis and
        the comparator offset. Alone, ``make typical`` took 223 s of CPU and
        wall (hint: about 4 minutes), ``make sweeps`` 311 s (about 5),
-       ``make devices`` 9 s. ``make corners`` about 17 CPU hours, from the
+       ``make devices`` 9 s. ``make layout`` 249 s of wall and 345 s of CPU beside the mismatch record
+       (hint: about 4 minutes). ``make corners`` about 17 CPU hours, from the
        records' own times beside one another. CI took 1,739 s on 8 cores,
        so the hint of ``make signoff`` is about 30 minutes.
    * - R31
