@@ -575,6 +575,6 @@ attack window ended, at -33.9 dBm. Those were the samples whose attack also
 read high, since a detector offset moves both thresholds, and the release by
 more. The record now widens the release window (``wide = 1``: it starts
 with a step up to -31.2 dBm and ends at -31.5 dBm), which CI's rows at the
-four corners do not need and do not pay for. In the samples run so far the
+four corners do not need and do not pay for. In the 17 samples run the
 hysteresis falls as the attack rises, to 3.50 dB where the attack reads
 -29.60 dBm.

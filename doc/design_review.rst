@@ -497,7 +497,7 @@ extracted core, beside other simulations, unless they say otherwise.
      - CI of 7e01f34: static hysteresis 4.72 (tt), 4.72 (ss_hot), 4.39
        (ss_cold) and 4.55 dB (ff_cold), each reading lagging 0.53 to
        0.96 dB. Band edges at the four corners (Records page): 4.33 to
-       4.67 dB. Over mismatch at tt (Records page), the samples run so far lie
+       4.67 dB. Over mismatch at tt (Records page), the 17 samples run lie
        between 3.50 and 5.42 dB; the 30-sample record is incomplete.
    * - R28
      - At ss_cold_high the Gm pair's gate reached 1.398 V from bulk and a

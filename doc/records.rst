@@ -166,8 +166,8 @@ Hysteresis over mismatch
 
 The hysteresis bench at tt over the 30 fixed-seed mismatch samples that
 ``make corners`` draws, with the release window widened for their spread
-(``wide = 1``), on commit 1c701c8. 9 of the 30 samples finished
-before this page was written; samples 9, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30 were not run to their end, so
+(``wide = 1``), on commit 1c701c8. 17 of the 30 samples finished
+before this page was written; samples 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30 were not run to their end, so
 the record is incomplete. Against 3 to 6 dB:
 
 .. list-table::
@@ -209,13 +209,45 @@ the record is incomplete. Against 3 to 6 dB:
      - 5.42
      - -31.18
      - -36.60
+   * - 9
+     - 4.37
+     - -30.31
+     - -34.68
    * - 10
      - 3.84
      - -30.13
      - -33.97
+   * - 11
+     - 4.38
+     - -31.00
+     - -35.38
+   * - 12
+     - 5.25
+     - -31.35
+     - -36.60
+   * - 13
+     - 4.38
+     - -30.65
+     - -35.03
+   * - 14
+     - 4.38
+     - -30.65
+     - -35.03
+   * - 15
+     - 5.07
+     - -31.00
+     - -36.08
+   * - 16
+     - 3.85
+     - -30.13
+     - -33.98
+   * - 17
+     - 4.37
+     - -30.30
+     - -34.67
 
 The samples run lie between 3.50 and 5.42 dB, with static attacks
-from -31.18 to -29.60 dBm. No sample run misses 3 to 6 dB. The hysteresis
+from -31.35 to -29.60 dBm. No sample run misses 3 to 6 dB. The hysteresis
 falls as the attack rises: a detector offset moves the release further than
 the attack. 
 An earlier run with the corners' release window gave no figure for 6 of its
