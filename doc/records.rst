@@ -166,8 +166,8 @@ Hysteresis over mismatch
 
 The hysteresis bench at tt over the 30 fixed-seed mismatch samples that
 ``make corners`` draws, with the release window widened for their spread
-(``wide = 1``), on commit 1c701c8. 17 of the 30 samples finished
-before this page was written; samples 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30 were not run to their end, so
+(``wide = 1``), on commit 1c701c8. 25 of the 30 samples finished
+before this page was written; samples 26, 27, 28, 29, 30 were not run to their end, so
 the record is incomplete. Against 3 to 6 dB:
 
 .. list-table::
@@ -245,6 +245,38 @@ the record is incomplete. Against 3 to 6 dB:
      - 4.37
      - -30.30
      - -34.67
+   * - 18
+     - 5.07
+     - -31.35
+     - -36.42
+   * - 19
+     - 4.72
+     - -30.65
+     - -35.37
+   * - 20
+     - 5.07
+     - -31.35
+     - -36.42
+   * - 21
+     - 4.73
+     - -31.00
+     - -35.72
+   * - 22
+     - 4.38
+     - -31.00
+     - -35.38
+   * - 23
+     - 3.68
+     - -29.95
+     - -33.63
+   * - 24
+     - 5.07
+     - -31.00
+     - -36.07
+   * - 25
+     - 3.68
+     - -29.95
+     - -33.63
 
 The samples run lie between 3.50 and 5.42 dB, with static attacks
 from -31.35 to -29.60 dBm. No sample run misses 3 to 6 dB. The hysteresis
