@@ -13,7 +13,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_CELLS := mixer_quad lna_core
 
-.PHONY: all build devices typical corners gds layout model sweeps test unit signoff clean
+.PHONY: all build devices typical corners gds layout model sweeps flow test unit signoff clean
 
 all: build
 
@@ -74,6 +74,11 @@ sweeps: build gds
 	@echo "make sweeps: the transistor two-tone at tt, about 5 minutes"
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out build/sweeps | tee build/sweeps.log
 	@echo "make sweeps: the model's two-tone and dynamic-range records are not built yet; they stand in signoff/pending"
+
+# controller through the stock ORFS flow on ihp-sg13g2, slow and fast corners
+flow:
+	@echo "make flow: sh flow/run_flow.sh, ORFS from the RTL to the routed controller on 2 cores, about 1 to 2 minutes"
+	env -u SIGNOFF_DIR sh flow/run_flow.sh
 
 # what CI runs
 test: build unit signoff

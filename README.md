@@ -135,6 +135,7 @@ about how long it takes before it starts.
 | `make devices` | device figures at the four corners |
 | `make sweeps` | the transistor two-tone at tt |
 | `make model` | stops with an error: the model is not built yet and stands in `signoff/pending` |
+| `make flow` | takes the controller through the stock OpenROAD flow on ihp-sg13g2 into `build/flow/` and prints its route violations, worst setup and hold slack over the slow and fast corners, and power |
 
 ## Pins
 
@@ -260,6 +261,7 @@ drawing script, and LVS catches it.
 |---|---|
 | `spice/` | one leaf block a file, the parents (`lna`, `mixer`, `channel`, `dubalmix`), the coil model and the controller wrapper |
 | `rtl/` | the controller |
+| `flow/` | the controller's ORFS configuration, SDC, track and routing set-up, the slack script and `run_flow.sh`, which the ctrl_flow bench runs |
 | `layout/` | the drawing scripts of `lna_core` and `mixer_quad`, and `render.py`, which writes `doc/lna_core.png` and `doc/mixer_quad.png` |
 | `benches/` | the benches, and in `records/` the decks that only `make corners` runs |
 | `measure/` | measurement code run after each bench |
