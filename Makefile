@@ -12,6 +12,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_CELLS := mixer_quad lna_core
+comma := ,
 
 .PHONY: all build devices typical corners gds layout model sweeps test unit signoff clean
 
@@ -65,15 +66,17 @@ layout: build gds
 	$(SIGNOFF) sim $(CONFIG) noise s11 --corner tt -j 2 --out build/layout_channel_ac | tee build/layout_channel_ac.log || status=1; \
 	exit $$status
 
-model:
-	@echo "make $@: not built yet; it stands in signoff/pending"
-	@exit 1
+# the model bench at the four corners, then its figures in a table
+model: build gds
+	@echo "make model: the model bench (block decks, cascade model, 100 ns channel transient) at $(CORNERS), 4 at once; about 5 minutes, 13 CPU minutes"
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 4 --out build/model | tee build/model.log
+	@$(PYTHON) -m model.table build/model $(subst $(comma), ,$(CORNERS))
 
-# transistor two-tone at typical; the model's records are not built yet
+# transistor two-tone and the model bench at typical, then the model's records from that run
 sweeps: build gds
-	@echo "make sweeps: the transistor two-tone at tt, about 5 minutes"
-	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out build/sweeps | tee build/sweeps.log
-	@echo "make sweeps: the model's two-tone and dynamic-range records are not built yet; they stand in signoff/pending"
+	@echo "make sweeps: the transistor two-tone and the model bench at tt, 2 at once, then the model's records in build/sweeps; about 6 minutes, 9 CPU minutes"
+	$(SIGNOFF) sim $(CONFIG) two_tone model --corner tt -j 2 --out build/sweeps_runs | tee build/sweeps.log
+	$(PYTHON) -m model.sweeps build/sweeps_runs/spec/model/tt/model.json build/sweeps
 
 # what CI runs
 test: build unit signoff

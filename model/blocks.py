@@ -84,6 +84,9 @@ def staircase(t, v_in, v_out, f_in_hz, f_out_hz, windows, f_window_hz=None):
     """Input and output tone amplitudes of each level. The input is read over whole periods of its own tone."""
     inputs, outputs = [], []
     for start, end in windows:
+        # the last window ends where the transient stops, give or take rounding
+        if 0 < end - t[-1] < 1e-6 * (end - start):
+            end = t[-1]
         inputs.append(signal.tone_amplitude(t, v_in, f_in_hz, start, end))
         outputs.append(signal.tone_amplitude(t, v_out, f_out_hz, start, end, window_hz=f_window_hz))
     return np.array(inputs), np.array(outputs)

@@ -153,9 +153,9 @@ def compression_point(amplitudes, gains_db, drop_db=1.0):
 def intercept_from_compression(amplitudes, gains_db, largest_drop_db=1.5):
     """Third-order intercept amplitude from the gain's compression at small levels.
 
-    The fundamental of a1 x + a3 x^3 is a1 A (1 + (3/4)(a3/a1) A^2), so the gain ratio to small signal is
-    fitted as 1 + k A^2 + m A^4 over the levels that have compressed by at most largest_drop_db, and
-    the intercept amplitude is sqrt(4/3 |a1/a3|) = 1/sqrt(|k|). The A^4 term takes up the fifth order.
+    The fundamental of a1 x + a3 x^3 is a1 A + (3/4) a3 A^3, so the gain ratio to the smallest level is
+    fitted as c + k A^2 + m A^4 over the levels that have compressed by at most largest_drop_db, and
+    the intercept amplitude is sqrt(4/3 |a1/a3|) = sqrt(|c/k|). The A^4 term takes up the fifth order.
     """
     amplitudes = np.asarray([positive(value, "level") for value in amplitudes])
     gains = np.asarray([number(value, "gain") for value in gains_db])
@@ -169,11 +169,11 @@ def intercept_from_compression(amplitudes, gains_db, largest_drop_db=1.5):
     squares = amplitudes[keep] ** 2
     if len(squares) < 4:
         raise ModelError(f"{len(squares)} levels within {largest_drop_db:g} dB of small signal, and the fit needs 4")
-    design = np.column_stack((squares, squares ** 2))
-    (k, _), *_ = np.linalg.lstsq(design, ratios[keep] - 1.0, rcond=None)
-    if k == 0:
+    design = np.column_stack((np.ones_like(squares), squares, squares ** 2))
+    (linear, k, _), *_ = np.linalg.lstsq(design, ratios[keep], rcond=None)
+    if k == 0 or linear <= 0:
         raise ModelError("the gain shows no third-order term")
-    return float(1.0 / math.sqrt(abs(k)))
+    return float(math.sqrt(abs(linear / k)))
 
 
 # Dynamic range

@@ -1,0 +1,1 @@
+"""Cascade model of the receive channel, its bench and its records."""
