@@ -20,10 +20,13 @@ def corner_row(folder, corner):
     if not path.is_file():
         raise cascade.ModelError(f"{path}: no such file, so the model bench did not finish at {corner}")
     record = json.loads(path.read_text())
-    values = [cascade.number(record["model"][name], name) for name, _ in COLUMNS]
-    error = cascade.number(record["cg_error_db"], "cg_error_db")
+    cells = [corner]
+    for name, _ in COLUMNS:
+        value = cascade.number(record["model"][name], name)
+        cells.append(f"{value:.3f}" if name.endswith("_ghz") else f"{value:.2f}")
     transistor = cascade.number(record["transistor"]["cg_hg_db"], "transistor gain")
-    return [corner] + [f"{value:.2f}" for value in values] + [f"{transistor:.2f}", f"{error:.2f}"]
+    error = cascade.number(record["cg_error_db"], "cg_error_db")
+    return cells + [f"{transistor:.2f}", f"{error:.2f}"]
 
 
 def main(arguments):

@@ -34,7 +34,7 @@ Receivers in 0.13 um CMOS* (sections 5.2, 5.3 and 5.5) to a 1.2 V supply.
 Every figure below comes from the whole channel with `lna_core` and
 `mixer_quad` simulated from their extracted layouts and every other block from
 its schematic, with the controller in the loop in the transient benches. The
-model's figures do not exist yet. "Worst" is the worst of tt, ss_hot (1.08 V,
+model's rows come from the cascade model (`doc/model.rst`). "Worst" is the worst of tt, ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The run named
 in the last column is:
 
@@ -44,6 +44,9 @@ in the last column is:
   SIGNOFF OPEN on `dubalmix`, with only the model and controller parts open,
   and SIGNOFF PASS on `dubalmix_stress`, `lna_core` and `mixer_quad`. It
   printed "CI CPU time: 11562.543 s user, 96.604 s system, 1735.171 s wall".
+- M: `signoff sim` of the model bench alone at tt (commit bb55916) and at
+  ss_hot (commit cf1b883, the same circuits), beside other work on the
+  machine. The model bench has not run at ss_cold or ff_cold, nor in CI.
 
 | row | limit | worst (corner) | range over corners | status | run |
 |---|---|---|---|---|---|
@@ -66,8 +69,9 @@ in the last column is:
 | largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.32 V | 1.32 V at ff_cold, ss_cold_high and ff_wcs | met | B |
 | largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | 0.063 to 0.070 V | met | B |
 | two-tone IIP3, low gain (stretch) | at least 0 dBm | -2.42 dBm (tt) | | missed (stretch) | B |
-| model against transistors | within 1 dB | | | not built | |
-| dynamic range in 20 MHz, model (stretch) | at least 70 dB | | | not built | |
+| model against transistors | within 1 dB | 0.05 dB (ss_hot) | 0.02 dB at tt, 0.05 dB at ss_hot | met at tt and ss_hot | M |
+| least high-gain gain over 5.15 to 5.85 GHz, model (own row) | at least 14 dB | 16.08 dB (ss_hot, 5.320 GHz) | 17.98 dB at tt (5.495 GHz) | met at tt and ss_hot | M |
+| dynamic range in 20 MHz, model (stretch) | at least 70 dB | 75.18 dB (ss_hot) | 77.18 dB at tt | met at tt and ss_hot | M |
 | controller bench, reset test, flow | | | | not built | |
 
 The held time is the rest of the 250 ns run after entry, and no toggle was
@@ -97,7 +101,7 @@ LO 3 dB under or over moves the gain by at most 0.88 dB. The hysteresis over
 CI's CPU time is held in seconds: at most 14,400 s of user and system time
 for one `.ci/run` in a clean clone on an 8-core machine with nothing else
 running, which is the 30 minutes that the specification aims at. That budget
-must also hold the model bench and the controller's flow, which are not built
+must also hold the model bench and the controller's flow, which is not built
 yet. Run B printed
 "CI CPU time: 11562.543 s user, 96.604 s system, 1735.171 s wall", that is
 11,659 s of CPU, and CI took 1739 s in all. This leaves about 2,700 s for the
@@ -106,6 +110,12 @@ benches' change of integration took 14,229 and 15,633 s, so the same work
 moves by about 10% from run to run; a run of 11,659 s may come to about
 12,800 s. On a 2-core machine, CI's CPU time of run B would take about
 97 minutes of CI's two hours.
+
+The model bench took 187 s of CPU at tt and 156 s at ss_hot (run M, beside
+other work, not alone). CI runs it at four corners and four more times for
+its planted fault, so it adds about 1,500 s to run B's figure, or about
+2,500 s if its alone time is 65% higher, as it was for other benches here.
+That is within the 2,700 s left, with little room for the flow.
 
 ## Use
 
@@ -133,8 +143,8 @@ about how long it takes before it starts.
 | `make layout` | draws `lna_core` and `mixer_quad` into `build/layout/`, signs each off on its own (DRC, LVS, extraction, one row on the block), then runs the gain, noise and s11 benches of the whole channel at tt on the extracted core |
 | `make corners` | every bench at the four corners, the stress bench at its three corners, the detector and hysteresis at both band edges, the LNA's sweep over each band code and the gain at both edges of every code at the four corners and ss_bcs, the LO record, the 30-sample hysteresis and comparator offset records, the rppd noise check and the crossings of the specification's ranges |
 | `make devices` | device figures at the four corners |
-| `make sweeps` | the transistor two-tone at tt |
-| `make model` | stops with an error: the model is not built yet and stands in `signoff/pending` |
+| `make sweeps` | the transistor two-tone and the model bench at tt, then the model's records in `build/sweeps/`: output against input power in both states with the 1 dB points, IM3 against input power, and the noise floor in 20 MHz |
+| `make model` | the model bench at the four corners, then a table of the model's gain, noise, compression and intercept in each state beside `cg_error_db` |
 
 ## Pins
 
@@ -194,6 +204,12 @@ state holds from the start. Each bench's supply has 0.1 ohm and each held pin
 1 kohm of source resistance, and the controller drives its pins through
 1 kohm, because ideal sources there stopped transients at clock edges.
 
+The model bench is a command, `python3 -m model.bench`, that writes and runs
+its own decks from `benches/model/` at each corner. Two of them drive the
+mixer and buffer alone at the tank nodes, and its last deck is the high-gain
+half of the gain bench on the top `dubalmix`. `doc/model.rst` describes the
+model, its decks and its noise estimate.
+
 The transient benches but the stress bench use trapezoidal integration,
 since gear damps the 5.5 GHz signal: it moved the attack with the time step
 and read the gain 0.07 dB low. The gain, p1db, two-tone and detector benches
@@ -224,6 +240,7 @@ runs of each bench in CI.
 | adapt | 250 ns step, trapezoidal at 4 ps | 414 s | 4 |
 | two_tone (`make sweeps`) | 320 ns on the analog channel, two tones, trapezoidal at 8 ps | 312 s | 1 |
 | stress | 30 ns at -15 dBm, gear at 4 ps | 113 s (ff_cold) | 3 (`dubalmix_stress.toml`) |
+| model | block decks, then 100 ns of the top channel, trapezoidal at 8 ps, relative tolerance 1e-3 | 187 s at tt beside other work (run M), not measured alone | 8 (4 corners, 4 for the planted fault) |
 
 The same gain deck took 135 s of CPU beside seven other runs, the adapt deck
 about 285 s and the hysteresis deck 614 s. On this machine a bench's CPU time
@@ -252,7 +269,12 @@ Both figures come from `signoff run` on each cell's own configuration in the
 CI run of c954bf0, and run B, with the same drawings, printed the same areas. The
 coils and the rest of the channel stay schematic. The planted layout fault
 (`tests/faults/mixer_quad_gates_crossed.patch`) crosses two quad gates in the
-drawing script, and LVS catches it.
+drawing script, and LVS catches it. The planted circuit faults sit in blocks
+that stay schematic: the CG bias replica at half width
+(`tests/faults/bias_cg_replica_half.patch`), caught by the supply power row,
+and the bank's bit-1 capacitors ten times too long
+(`tests/faults/lna_bank_bit1_cap_long.patch`), caught by the model's
+least-gain row.
 
 ## Layout of the repository
 
@@ -263,7 +285,8 @@ drawing script, and LVS catches it.
 | `layout/` | the drawing scripts of `lna_core` and `mixer_quad`, and `render.py`, which writes `doc/lna_core.png` and `doc/mixer_quad.png` |
 | `benches/` | the benches, and in `records/` the decks that only `make corners` runs |
 | `measure/` | measurement code run after each bench |
+| `model/` | the cascade model (`cascade.py`, `channel.py`), its bench (`bench.py`, decks in `benches/model/`), the table of `make model` and the records of `make sweeps` |
 | `signoff/` | the configurations (`dubalmix.toml`, `dubalmix_stress.toml` for the stress rows at their three corners, and each drawn cell's), the shared cells and benches in `common/`, the locked limits and the open items |
 | `records/` | the configurations of the records and the crossings that CI leaves out |
-| `doc/` | design notes, the design review, and the records of `make corners` |
+| `doc/` | design notes, the design review, the model, and the records of `make corners` |
 | `tests/` | unit tests, test inputs in `cases/`, planted faults in `faults/` |
