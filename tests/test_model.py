@@ -144,6 +144,16 @@ def test_least_gain_picks_the_lowest_code(low_code, first, last):
     assert cascade.band_code(least_hz) == low_code
 
 
+def test_least_gain_in_either_grid_order():
+    frequencies = [5.15e9, 5.4e9, 5.6e9, 5.85e9]
+    gains = {3: [16.0] * 4, 2: [19.0, 15.0, 19.0, 19.0], 1: [19.0, 19.0, 17.0, 19.0], 0: [19.0] * 4}
+    assert cascade.least_gain(frequencies, gains, -1.0) == (14.0, 5.4e9)
+    reverse = {code: values[::-1] for code, values in gains.items()}
+    assert cascade.least_gain(frequencies[::-1], reverse, -1.0) == (14.0, 5.4e9)
+    gains[1] = [19.0, 19.0, 13.0, 19.0]
+    assert cascade.least_gain(frequencies, gains, -1.0) == (12.0, 5.6e9)
+
+
 def test_least_gain_uses_the_covering_code():
     # code 1 is low at 5.5 GHz only, which code 1 covers; code 2's dip at 5.5 GHz is ignored
     frequencies = [5.15e9, 5.5e9, 5.85e9]

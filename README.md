@@ -74,6 +74,12 @@ in the last column is:
 | dynamic range in 20 MHz, model (stretch) | at least 70 dB | 75.18 dB (ss_hot) | 77.18 dB at tt | met at tt and ss_hot | M |
 | controller bench, reset test, flow | | | | not built | |
 
+The model's least gain adds the mixer's gain, simulated at 5.54 GHz and
+held flat over the band because the LO follows the RF, to the LNA's gain at
+each frequency in 5 MHz steps, in the code that covers it. The model's noise
+figure is an estimate from `.noise` with the LO held static, and it reads high
+(`doc/model.rst`).
+
 The held time is the rest of the 250 ns run after entry, and no toggle was
 seen in it. The largest stress figure, exactly 1.32 V, is the gate-to-bulk
 voltage of gates driven straight from a pin (the bank's band inverter). The
