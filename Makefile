@@ -14,7 +14,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_CELLS := mixer_quad lna_core
 comma := ,
 
-.PHONY: all build devices typical corners gds layout model sweeps flow test unit signoff clean
+.PHONY: all build devices typical corners gds layout model sweeps flow plots test unit signoff clean
 
 all: build
 
@@ -82,6 +82,14 @@ sweeps: build gds
 flow:
 	@echo "make flow: sh flow/run_flow.sh, ORFS from the RTL to the routed controller on 2 cores, about 1 to 2 minutes"
 	env -u SIGNOFF_DIR sh flow/run_flow.sh
+
+# the datasheet's plots in doc/, from the benches' own output at typical
+plots: build gds
+	@echo "make plots: the s11, p1db, adapt and model benches at tt, 4 at once, then the plots in doc/; about 8 minutes, 17 CPU minutes"
+	$(SIGNOFF) sim $(CONFIG) s11 p1db adapt model --corner tt -j 4 --out build/plots | tee build/plots.log
+	$(PYTHON) -m measure.plots --s11 build/plots/spec/s11/tt --p1db build/plots/spec/p1db/tt \
+		--adapt build/plots/spec/adapt/tt --model build/plots/spec/model/tt \
+		--run "make plots at tt, commit $$(git rev-parse --short HEAD), extracted lna_core and mixer_quad"
 
 # what CI runs
 test: build unit signoff

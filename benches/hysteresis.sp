@@ -25,7 +25,7 @@ dubalmix hysteresis: attack and release thresholds, each read on a ramp through 
 .param a_low={edge == 0 ? -33.9 : -33.4}
 .param a_high={edge == 0 ? -28.2 : -27.5}
 .param r_start={wide > 0 ? -31.2 : edge == 0 ? a_low : -32.5}
-.param r_low={edge == 0 ? -38 : -39}
+.param r_low={wide > 0 ? -40 : edge == 0 ? -38 : -39}
 .param r_high={wide > 0 ? -31.5 : edge == 0 ? -33.2 : -32}
 .param t_top={20e-9 + (a_high - a_low) / rate}
 .param t_foot={t_top + (a_high - a_low) / rate}

@@ -121,7 +121,38 @@ def dominant_frequency(t, v, f_low, f_high, t_start, t_end=None, resolution_hz=0
     band = (frequencies >= f_low) & (frequencies <= f_high)
     if not band.any():
         raise ValueError(f"no spectral line between {f_low:g} Hz and {f_high:g} Hz")
-    return float(frequencies[band][np.argmax(spectrum[band])])
+    peak = float(frequencies[band][np.argmax(spectrum[band])])
+
+    # A window of a few periods puts the peak off the tone, because the tone's image at negative
+    # frequency overlaps it, so the peak is refined by a least-squares fit of a sine with offset and slope.
+    centres = edges[:-1] + step / 2.0 - t_start
+    reach = max(2.0 * frequencies[1], 0.2 / span)
+    return _fitted_frequency(centres, averages, max(f_low, peak - reach), min(f_high, peak + reach))
+
+
+def _sine_residual(t, v, f_hz):
+    phase = 2.0 * math.pi * f_hz * t
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(t), t / t[-1]))
+    fit, *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return float(np.sum((v - basis @ fit) ** 2))
+
+
+def _fitted_frequency(t, v, f_low, f_high, steps=80):
+    """Golden-section search for the frequency of the best sine fit between f_low and f_high."""
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    low, high = f_low, f_high
+    inner_low, inner_high = high - ratio * (high - low), low + ratio * (high - low)
+    residual_low, residual_high = _sine_residual(t, v, inner_low), _sine_residual(t, v, inner_high)
+    for _ in range(steps):
+        if residual_low < residual_high:
+            high, inner_high, residual_high = inner_high, inner_low, residual_low
+            inner_low = high - ratio * (high - low)
+            residual_low = _sine_residual(t, v, inner_low)
+        else:
+            low, inner_low, residual_low = inner_low, inner_high, residual_high
+            inner_high = low + ratio * (high - low)
+            residual_high = _sine_residual(t, v, inner_high)
+    return (low + high) / 2.0
 
 
 # Supply

@@ -91,6 +91,17 @@ def test_dominant_frequency(mixer_output):
     assert signal.dominant_frequency(t, v, 42e6, 200e6, 0.2e-6) == pytest.approx(45e6, abs=0.5e6)
 
 
+def test_dominant_frequency_short_window():
+    # three IF periods, as the gain bench's window holds, with RF leakage, an offset and a settling tail
+    t = jittered_time(100e-9, 8e-12)
+    v = (10e-3 * np.sin(2 * np.pi * 40e6 * t + 0.7) + 2e-3 * np.sin(2 * np.pi * 5.54e9 * t)
+         + 5e-3 + 3e-3 * np.exp(-t / 40e-9))
+    assert signal.dominant_frequency(t, v, 1e6, 200e6, 25e-9, 100e-9) == pytest.approx(40e6, abs=0.05e6)
+    other = 10e-3 * np.sin(2 * np.pi * 60e6 * t) + 5e-3
+    assert signal.dominant_frequency(t, other, 1e6, 200e6, 25e-9, 100e-9) == pytest.approx(60e6, abs=0.05e6)
+    assert signal.dominant_frequency(t, other, 1e6, 200e6, 25e-9, 100e-9) != pytest.approx(30e6, abs=1e6)
+
+
 # Supply
 
 def test_mean_power_is_time_weighted():
