@@ -17,9 +17,9 @@ dubalmix hysteresis: attack and release thresholds, each read on a ramp through 
 * for the lag each way. A threshold outside its window fails in the post script.
 * At the band edges, which are records, the thresholds spread further and the release window
 * starts with a step up to r_start.
-* wide = 1, for the mismatch record, starts the release window higher and ends it higher: with
-* the corners' window, 6 of the first 22 samples at tt had their release above it, in samples
-* whose attack also read high.
+* wide = 1, for the mismatch record, widens the release window both ways: with the corners'
+* window, 6 of the first 22 samples at tt had their release above it, in samples whose attack
+* also read high, and sample 29 had its release below -38 dBm.
 .param rate=3.5e7
 .param wide=0
 .param a_low={edge == 0 ? -33.9 : -33.4}
