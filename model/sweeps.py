@@ -6,12 +6,11 @@
 import csv
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import cascade, channel
+from model import cascade, channel, run_command
 
 LOAD_OHM = 10e3
 STEP_DB = 0.5
@@ -144,8 +143,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (cascade.ModelError, KeyError, ValueError, OSError) as error:
-        print(f"error: model.sweeps: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "model.sweeps", (cascade.ModelError, KeyError, ValueError, OSError))

@@ -1,10 +1,9 @@
 """Table of the model's figures at every corner of a model bench run: python3 -m model.table RUN_FOLDER CORNER..."""
 
 import json
-import sys
 from pathlib import Path
 
-from model import cascade
+from model import cascade, run_command
 
 COLUMNS = (
     ("cg_hg_db", "model CG hg (dB)"), ("cg_lg_db", "model CG lg (dB)"), ("nf_db", "model NF (dB)"),
@@ -43,8 +42,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (cascade.ModelError, KeyError, ValueError, OSError) as error:
-        print(f"error: model.table: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "model.table", (cascade.ModelError, KeyError, ValueError, OSError))
