@@ -68,13 +68,13 @@ layout: build gds
 
 # the model bench at the four corners, then its figures in a table
 model: build gds
-	@echo "make model: the model bench (block decks, cascade model, 100 ns channel transient) at $(CORNERS), 4 at once; about 5 minutes, 13 CPU minutes"
+	@echo "make model: the model bench (block decks, cascade model, 100 ns channel transient) at $(CORNERS), 4 at once; about 3 minutes, 11 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 4 --out build/model | tee build/model.log
 	@$(PYTHON) -m model.table build/model $(subst $(comma), ,$(CORNERS))
 
 # transistor two-tone and the model bench at typical, then the model's records from that run
 sweeps: build gds
-	@echo "make sweeps: the transistor two-tone and the model bench at tt, 2 at once, then the model's records in build/sweeps; about 6 minutes, 9 CPU minutes"
+	@echo "make sweeps: the transistor two-tone and the model bench at tt, 2 at once, then the model's records in build/sweeps; about 4 minutes, 7 CPU minutes"
 	$(SIGNOFF) sim $(CONFIG) two_tone model --corner tt -j 2 --out build/sweeps_runs | tee build/sweeps.log
 	$(PYTHON) -m model.sweeps build/sweeps_runs/spec/model/tt/model.json build/sweeps
 
