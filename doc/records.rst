@@ -11,8 +11,11 @@ commit c954bf0, which no later commit changed, with the benches of commit
 0b2ed65 (trapezoidal integration, an 8 ps step in the gain and detector
 benches, 4 ps in the hysteresis bench) or, for the hysteresis over mismatch
 and the code edges, 1c701c8, whose only change is the mismatch record's
-wider release window. They ran beside one another on the 8-core machine, so
-their CPU times are not the benches' own; the README gives those.
+wider release window. One sample of the hysteresis record was run by hand
+on the deck that ``signoff sim`` wrote, as its section says. They ran beside
+one another on the 8-core machine, so their CPU times are not the benches'
+own; the README gives those. The model's records at the end come from
+``make sweeps`` and ``make model``.
 
 LNA gain over each band code
 ----------------------------
@@ -113,7 +116,17 @@ ss_bcs crossing, and every edge keeps the 1 dB aim over 14 dB. This rests on
 each code's gain having one peak inside the code, so that its least lies at
 an edge: the LNA sweep above shows one peak, and the mixer's gain changes
 slowly with frequency. No frequency inside a code was run through the gain
-bench. Before the retune of c954bf0 the far edges had given 14.45 (code 3),
+bench in this record. The model bench prints the least high-gain gain over
+the band in 5 MHz steps, and at each corner its least lies at a code edge
+that this record ran, so the transistors check the model at its worst
+point: 17.98 dB against 17.93 dB at 5.495 GHz in code 2 at tt, 16.08
+against 16.09 dB at 5.32 GHz in code 3 at ss_hot, 17.94 against 17.96 dB
+at 5.32 GHz at ss_cold and 18.91 against 19.12 dB at 5.15 GHz in code 3 at
+ff_cold (model from ``make model`` in a fresh clone of commit 149c062).
+The largest difference, 0.21 dB at the band's bottom edge at ff_cold, is
+where the model's flat mixer gain (its 5.54 GHz figure) is furthest from
+5.54 GHz; that cause was not checked by a run.
+Before the retune of c954bf0 the far edges had given 14.45 (code 3),
 14.56 (code 2) and 15.16 dB (code 1) at ss_hot, and 14.68 (code 2) and
 15.04 dB (code 1) at ss_bcs.
 
@@ -166,9 +179,15 @@ Hysteresis over mismatch
 
 The hysteresis bench at tt over the 30 fixed-seed mismatch samples that
 ``make corners`` draws, with the release window widened for their spread
-(``wide = 1``), on commit 1c701c8. 25 of the 30 samples finished
-before this page was written; samples 26, 27, 28, 29, 30 were not run to their end, so
-the record is incomplete. Against 3 to 6 dB:
+(``wide = 1``), on the circuits of c954bf0. Samples 1 to 28 and 30 ran under
+``signoff sim`` on commit f232067, whose release window ended at -38 dBm.
+Sample 29 gave no figure there: in low gain its comparator was still high at
+-38 dBm, so its release lay under the window. It was run again by hand with
+ngspice on the deck that ``signoff sim`` had written for that sample (the
+same seed, models and netlists), with the window's lower end moved to
+-40 dBm. The committed bench now ends the widened window at -40 dBm, which
+moves no other sample's reading, since every other release lies above
+-36.7 dBm. Against 3 to 6 dB:
 
 .. list-table::
    :header-rows: 1
@@ -277,11 +296,35 @@ the record is incomplete. Against 3 to 6 dB:
      - 3.68
      - -29.95
      - -33.63
+   * - 26
+     - 4.38
+     - -31.00
+     - -35.38
+   * - 27
+     - 4.55
+     - -30.65
+     - -35.20
+   * - 28
+     - 5.07
+     - -31.35
+     - -36.42
+   * - 29
+     - 5.85
+     - -31.70
+     - -37.55
+   * - 30
+     - 3.67
+     - -29.78
+     - -33.45
 
-The samples run lie between 3.50 and 5.42 dB, with static attacks
-from -31.35 to -29.60 dBm. No sample run misses 3 to 6 dB. The hysteresis
-falls as the attack rises: a detector offset moves the release further than
-the attack. 
+Every sample lies inside 3 to 6 dB, from 3.50 to 5.85 dB, with a mean of
+4.46 dB and a sigma of 0.62 dB. The static attacks lie from -31.70 to
+-29.60 dBm and the releases from -37.55 to -33.10 dBm. The hysteresis falls
+as the attack rises, because a detector offset moves the release further
+than the attack: sample 6 has the highest attack and the least hysteresis,
+sample 29 the lowest attack and the most. Sample 29 took 978 s of CPU
+beside other runs. The samples re-run on f232067 gave the same figures as the first 25
+samples of the incomplete record of 1c701c8 to the last digit printed.
 An earlier run with the corners' release window gave no figure for 6 of its
 first 22 samples, whose release lay above that window (the design notes,
 "Mismatch samples outside the hysteresis window").
@@ -401,3 +444,91 @@ which the specification bounds at tt only, reaches 20.3 mW at ff_wcs
 against 18 mW as a miss, outside the row's corner. The stress and
 forward-bias rows at ss_cold_high and ff_wcs are CI's
 (``signoff/dubalmix_stress.toml``).
+
+Model records
+-------------
+
+``make sweeps`` runs the model bench at tt and writes the model's records
+from its block figures into ``build/sweeps/`` (output against input power
+in both states, IM3 against input power, the noise floor in 20 MHz). These
+are the model's figures, computed from block simulations on the extracted
+core, not whole-channel simulations. In a fresh clone of commit 149c062:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, model at tt
+     - high gain
+     - low gain
+   * - gain at -40 dBm (high) and -30 dBm (low)
+     - 18.46 dB
+     - 8.18 dB
+   * - 1 dB point on the cascaded curve
+     - -22.10 dBm
+     - -11.74 dBm
+   * - IIP3 from the cascaded cubic coefficients
+     - -12.53 dBm
+     - -2.12 dBm
+   * - noise figure, estimate
+     - 12.15 dB
+     -
+   * - noise floor in 20 MHz
+     - -88.84 dBm
+     -
+
+The dynamic range in 20 MHz, the low-gain IP1dB (-11.66 dBm cascaded as
+amplitudes) less the high-gain floor, is 77.18 dB against the stretch row's
+70 dB. The same run's transistor two-tone reads the low-gain IIP3 at
+-2.42 dBm, missing the stretch row's 0 dBm by 2.42 dB, 0.30 dB under the
+model's figure. The noise figure is pessimistic, since the Gm pair's gate
+bias resistors are read at 40 MHz, where the coupling isolates them from the
+tank (the Cascade model page, "Noise estimate"). ``make model`` gave at the
+four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CG high / low (dB)
+     - IP1dB high / low (dBm)
+     - IIP3 high / low (dBm)
+     - NF, estimate (dB)
+     - DR 20 MHz (dB)
+     - transistor CG high (dB)
+     - cg_error_db
+   * - tt
+     - 18.34 / 8.05
+     - -21.98 / -11.66
+     - -12.53 / -2.12
+     - 12.15
+     - 77.18
+     - 18.32
+     - 0.02
+   * - ss_hot
+     - 16.74 / 6.54
+     - -21.51 / -11.30
+     - -12.10 / -1.88
+     - 14.51
+     - 75.18
+     - 16.69
+     - 0.05
+   * - ss_cold
+     - 18.57 / 8.22
+     - -22.37 / -12.03
+     - -12.92 / -2.57
+     - 11.49
+     - 77.47
+     - 18.55
+     - 0.02
+   * - ff_cold
+     - 19.25 / 8.93
+     - -22.64 / -12.29
+     - -13.15 / -2.71
+     - 10.09
+     - 78.60
+     - 19.29
+     - 0.04
+
+Every figure but the transistor gain is the model's. ``make model`` took
+3 minutes and 10.5 CPU minutes there, and ``make sweeps`` 3.8 minutes and
+6.2 CPU minutes, both beside other runs.
