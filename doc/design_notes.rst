@@ -578,3 +578,23 @@ with a step up to -31.2 dBm and ends at -31.5 dBm), which CI's rows at the
 four corners do not need and do not pay for. In the 17 samples run the
 hysteresis falls as the attack rises, to 3.50 dB where the attack reads
 -29.60 dBm.
+
+The last sample under the widened window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 30-sample record with the widened window still gave no figure for
+sample 29: its comparator stayed high in low gain down to -38 dBm, the end of
+the release window. It has the lowest attack of the 30 (-31.70 dBm), and its
+release lay at -37.55 dBm, 5.85 dB under it. The widened window now ends at
+-40 dBm. The hysteresis row of CI keeps the corners' window, whose four
+corners read 4.39 to 4.72 dB.
+
+IF frequency read 0.5 MHz off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make typical`` printed an IF of 40.494 MHz, and later 39.753 MHz, for a
+40 MHz tone. The gain bench's high-gain window holds three IF periods, and
+the peak of a zero-padded spectrum over so few periods is pulled off the
+tone by the tone's own image at negative frequency and by the buffer's
+settling tail. The readout now refines the spectral peak by a least-squares
+fit of a sine with an offset and a slope, and reads 40.006 MHz at tt.
