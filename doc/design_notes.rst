@@ -578,3 +578,99 @@ with a step up to -31.2 dBm and ends at -31.5 dBm), which CI's rows at the
 four corners do not need and do not pay for. In the 17 samples run the
 hysteresis falls as the attack rises, to 3.50 dB where the attack reads
 -29.60 dBm.
+
+Low-gain IIP3 under the stretch row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two-tone bench reads -2.42 dBm at tt against the 0 dBm of the stretch
+row, and the mixer sets that figure. We probed the whole channel with the
+bench's two tones (-20 dBm each) and referred the third-order products at
+each node to the input. On the tank they read 7.9 dBm and on the Gm gates
+6.6 dBm. The mixer and buffer alone, driven from an ideal source with the
+97.6 mV a side per tone that the LNA puts on the tank, read -2.36 dBm, so
+the LNA with its current-steering step costs the channel about 0.06 dB. With
+the Gm pair replaced by a linear transconductor carrying the same DC and
+signal current, the quad, loads and buffer read +0.58 dBm, and at half the
+drive their products fell by 11.7 dB, so they are third order. Taking the
+two stages to add in phase, the Gm pair alone comes to +0.7 dBm, so the Gm
+pair and the quad set the figure about equally. The LNA's products partly
+cancel the mixer's, since in phase they would take the channel to -2.75 dBm.
+All figures are scratch ``signoff sim`` runs at tt with the extracted core
+and quad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - input-referred IIP3 (dBm)
+     - from
+   * - LNA, input to tank
+     - 7.9
+     - products on the tank, whole channel
+   * - Gm pair
+     - +0.7
+     - mixer alone against the linear-Gm run
+   * - quad and loads
+     - +0.6
+     - linear-Gm run
+   * - buffer
+     - above 15
+     - products at the mixer output and at if_p, if_n agree within 0.1 dB
+   * - channel
+     - -2.42
+     - two-tone bench
+
+Changes to the mixer's operating point did little on the mixer alone:
+90 mV more IF headroom (smaller loads) read -2.29 dBm, 80 mV more LO common
+mode -2.48 dBm, and 0.57 mA in the quad in place of 0.39 mA, with smaller
+loads holding the IF level, -1.93 dBm for 2 dB less gain. Half the bleed
+without the smaller loads lowered the IF nodes to 0.76 V and read
+-2.68 dBm. What helps is less signal in the Gm pair and the quad for the
+same input, and that costs either conversion gain or more gain step. Three
+such changes were run on the whole channel at tt (two-tone and gain
+benches, scratch copies of the circuits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - IIP3 (dBm)
+     - high-gain gain (dB)
+     - gain step at 5.54, 5.15, 5.85 GHz (dB)
+     - power (mW)
+   * - committed
+     - -2.42
+     - 18.32
+     - 10.25, 10.22, 10.28
+     - 16.32
+   * - degeneration 2 x 400 ohm
+     - -1.55
+     - 16.46
+     - 10.27, 10.23, 10.30
+     - 16.32
+   * - 35 fF switched at the Gm gates in low gain
+     - -0.34
+     - 17.93
+     - 11.91, 11.66, 12.27
+     - 16.38
+   * - 20 fF switched, and degeneration 2 x 300 ohm
+     - -0.48
+     - 16.87
+     - 11.05, 10.90, 11.28
+     - 16.38
+
+Doubling the degeneration linearizes the Gm pair, but it gained only 0.87 dB
+of IIP3 for 1.86 dB of conversion gain, which would leave ss_hot (16.69 dB
+in the CI run that the README reports) within 1 dB of its 14 dB floor. The
+switched capacitor shunts each Gm gate to a virtual ground through an NMOS
+switch on ``lna_low``, so it lowers the drive to the Gm pair and the quad in
+low gain alone. It raised the IIP3 by about 1.25 dB for each dB of added
+step and cost 0.39 dB of high-gain gain through the off switch's
+capacitance, but the step grew most at 5.85 GHz (by 1.99 dB), where it went
+over 12 dB. The smaller capacitor with 2 x 300 ohm of degeneration held the
+step to 11.28 dB at tt and read -0.48 dBm, for 1.45 dB less high-gain gain.
+None of the changes was kept, and the row stays missed at -2.42 dBm. With
+the step held to 12 dB the low-gain state can take only about 1.6 dB more
+attenuation ahead of the mixer, which is worth about 2 dB of IIP3 at tt, so
+the row needs a Gm pair and quad that are more linear at the same signal
+current.
