@@ -458,8 +458,11 @@ extracted core, beside other simulations, unless they say otherwise.
        every code at tt, ss_hot, ss_cold, ff_cold and ss_bcs: least 15.65 dB
        (ss_bcs, 5.495 GHz, code 2), 16.05 dB at ss_hot, 17.93 dB at tt and
        ss_cold, 19.12 dB at ff_cold. Every edge keeps the 1 dB aim. No
-       frequency inside a code went through the gain bench; the model will
-       print the least figure over the band.
+       frequency inside a code went through the gain bench. The model bench
+       prints the least figure over the band in 5 MHz steps at every corner,
+       as the row ``model_least_gain`` (CI run C), and at each corner its
+       least lies at a code edge of that record, within 0.21 dB of the
+       transistors (Records page).
    * - R26
      - The global options rshunt, abstol and chgtol cost 77% of a gain run,
        and CI's CPU was counted in a unit that grew.
@@ -483,7 +486,10 @@ extracted core, beside other simulations, unless they say otherwise.
        detector 110 s, hysteresis 809 s (909 s without abstol and chgtol),
        adapt 414 s, two-tone 312 s, stress 113 s. The clean-clone CI run of 7e01f34, alone on 8 cores, took 11,659 s
        of CPU and 1,739 s, against 14,229 and 15,633 s for two runs before
-       the change. About 2,700 s are left for the model bench and the flow.
+       the change. With the model bench (153 s alone at tt, 8 runs) and the
+       flow (54 s) in, the clean-clone CI run of 319b2fc (run C) took
+       12,320 s of CPU and 1,902 s, where one gain run at tt alone took 146 s
+       on the same machine.
    * - R27
      - The hysteresis bench read each threshold in its ramp's direction,
        about 1.1 dB wide (static 3.13 dB at tt, read 4.27 dB).
@@ -497,8 +503,9 @@ extracted core, beside other simulations, unless they say otherwise.
      - CI of 7e01f34: static hysteresis 4.72 (tt), 4.72 (ss_hot), 4.39
        (ss_cold) and 4.55 dB (ff_cold), each reading lagging 0.53 to
        0.96 dB. Band edges at the four corners (Records page): 4.33 to
-       4.67 dB. Over mismatch at tt (Records page), the 17 samples run lie
-       between 3.50 and 5.42 dB; the 30-sample record is incomplete.
+       4.67 dB. Over mismatch at tt (Records page), all 30 samples lie
+       between 3.50 and 5.85 dB, sample 29 with the widened window's lower
+       end moved from -38 to -40 dBm.
    * - R28
      - At ss_cold_high the Gm pair's gate reached 1.398 V from bulk and a
        tank cascode 1.369 V from drain to source; 1.344 V gate to bulk at
@@ -536,7 +543,9 @@ extracted core, beside other simulations, unless they say otherwise.
        the rppd noise, the crossings, and over mismatch the hysteresis and
        the comparator offset. Alone, ``make typical`` took 223 s of CPU and
        wall (hint: about 4 minutes), ``make sweeps`` 311 s (about 5),
-       ``make devices`` 9 s. ``make layout`` 249 s of wall and 345 s of CPU beside the mismatch record
+       ``make devices`` 9 s. ``make model`` 3 minutes and 10.5 CPU minutes
+       and ``make sweeps`` 3.8 minutes with the model in it, both in a fresh
+       clone beside other runs. ``make layout`` 249 s of wall and 345 s of CPU beside the mismatch record
        (hint: about 4 minutes). ``make corners`` about 17 CPU hours, from the
        records' own times beside one another. CI took 1,739 s on 8 cores,
        so the hint of ``make signoff`` is about 30 minutes.

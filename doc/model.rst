@@ -102,9 +102,9 @@ figure (``lna_nf_db``, the same deck as the noise bench) is not affected.
 Results
 -------
 
-``signoff sim signoff/dubalmix.toml model --corner tt`` and ``--corner
-ss_hot`` gave the figures below. Every figure but the transistor gain is the
-model's.
+The model bench in the clean-clone CI run of commit 319b2fc (run C of the
+README) gave the figures below at tt and ss_hot, and the datasheet gives all
+four corners. Every figure but the transistor gain is the model's.
 
 =========================================== ====== ======
 figure                                      tt     ss_hot
@@ -119,8 +119,8 @@ CG, low gain (dB)                           8.05   6.54
 NF, high gain, estimate (dB)                12.15  14.51
 IP1dB, high gain (dBm)                      -21.98 -21.51
 IP1dB, low gain (dBm)                       -11.66 -11.30
-IIP3, high gain (dBm)                       -12.46 -12.10
-IIP3, low gain (dBm)                        -2.06  -1.88
+IIP3, high gain (dBm)                       -12.53 -12.10
+IIP3, low gain (dBm)                        -2.12  -1.88
 least CG, high gain (dB)                    17.98  16.08
 frequency of the least CG (GHz)             5.495  5.320
 dynamic range in 20 MHz (dB)                77.18  75.18
@@ -129,7 +129,7 @@ cg_error_db                                 0.02   0.05
 =========================================== ====== ======
 
 The transistor two-tone bench reads the low-gain IIP3 at -2.42 dBm at tt,
-against the model's -2.06 dBm. The least gain lies at the top of code 2 at tt
+against the model's -2.12 dBm. The least gain lies at the top of code 2 at tt
 and at the top of code 3 at ss_hot, as the slow passives predict.
 
 Records
@@ -156,4 +156,4 @@ capacitors 47.7 um long where 4.77 um is meant. Codes 2 and 3 then tune the
 tank far under the band. Run by hand on a patched copy at tt, the model bench
 read the least high-gain gain at 1.18 dB (5.495 GHz, code 2) against 17.98 dB
 unpatched, so the ``model_least_gain`` row fails by 12.8 dB. The gain at
-5.54 GHz in code 1 stays at 18.0 dB.
+5.54 GHz in code 1 stays at 18.0 dB. Run C's faults check caught it.

@@ -31,54 +31,57 @@ Receivers in 0.13 um CMOS* (sections 5.2, 5.3 and 5.5) to a 1.2 V supply.
 
 ## Results
 
-Every figure below comes from the whole channel with `lna_core` and
-`mixer_quad` simulated from their extracted layouts and every other block from
-its schematic, with the controller in the loop in the transient benches. The
-model's rows come from the cascade model (`doc/model.rst`). "Worst" is the worst of tt, ss_hot (1.08 V,
-85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The run named
-in the last column is:
+The datasheet (`doc/datasheet.rst`) gives every figure at each corner in both
+gain states, the model's figures and the controller's. Every figure below
+comes from the whole channel with `lna_core` and `mixer_quad` simulated from
+their extracted layouts and every other block from its schematic, with the
+controller in the loop in the transient benches, except the model's rows,
+which come from the cascade model (`doc/model.rst`) on block simulations of
+the same netlists, and the controller's, which come from Icarus and the
+stock OpenROAD flow. "Worst" is the worst of tt, ss_hot (1.08 V, 85 C),
+ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Every figure comes from
+run C, the clean-clone CI run of commit 319b2fc (`.ci/run` with an empty
+HOME, nothing else running on the 8-core machine, a copy of the shared folder
+beside the clone). It ran `signoff run` on every configuration, and each
+ended SIGNOFF PASS: `dubalmix`, `dubalmix_stress`, `lna_core` and
+`mixer_quad`. Its planted faults were each caught. It printed "CI CPU time:
+12210.745 s user, 109.336 s system, 1897.552 s wall".
 
-- B: the clean-clone CI run of commit 7e01f34 (`.ci/run` with an empty HOME,
-  nothing else running on the 8-core machine, a copy of the shared folder
-  beside the clone). It ran `signoff run` on every configuration and ended
-  SIGNOFF OPEN on `dubalmix`, with only the model and controller parts open,
-  and SIGNOFF PASS on `dubalmix_stress`, `lna_core` and `mixer_quad`. It
-  printed "CI CPU time: 11562.543 s user, 96.604 s system, 1735.171 s wall".
-- M: `signoff sim` of the model bench alone at tt (commit bb55916) and at
-  ss_hot (commit cf1b883, the same circuits), beside other work on the
-  machine. The model bench has not run at ss_cold or ff_cold, nor in CI.
+| row | limit | worst (corner) | range over corners | status |
+|---|---|---|---|---|
+| conversion gain, high gain, tt | at least 14 dB | 18.32 dB (tt) | | met |
+| conversion gain, high gain | at least 14 dB | 16.69 dB (ss_hot) | 16.69 to 19.29 dB | met |
+| gain step | 8 to 12 dB | 10.37 dB (ss_cold) | 10.22 to 10.37 dB | met |
+| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 16.38 dB (ss_hot, 5.85 GHz) | 16.38 to 19.15 dB | met |
+| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.42 dB (ss_cold, 5.85 GHz) | 10.19 to 10.42 dB | met |
+| supply power, high gain, tt | at most 18 mW | 16.32 mW (tt) | | met |
+| LNA noise figure, 5.5 GHz | at most 5 dB | 4.02 dB (ss_hot) | 2.31 to 4.02 dB | met |
+| S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -12.00 dB (ff_cold) | -21.35 to -12.00 dB | met |
+| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0552 (ss_cold) | 1.0552 to 1.0575 | met |
+| input P1dB, high gain | at least -24 dBm | -22.84 dBm (ff_cold) | -22.84 to -21.49 dBm | met |
+| input P1dB, low gain | at least -14 dBm | -12.52 dBm (ff_cold) | -12.52 to -11.21 dBm | met |
+| detector attack, on a rising ramp | -34 to -27 dBm | -28.97 dBm (ss_hot) | -30.09 to -28.97 dBm | met |
+| detector attack, mismatch at tt | -34 to -27 dBm | -29.02 dBm | -30.77 to -29.02 dBm over 30 samples | met |
+| release below attack, static thresholds | 3 to 6 dB | 4.39 dB (ss_cold) | 4.39 to 4.72 dB | met |
+| low-gain state entered after the step | at most 100 ns | 52.19 ns | 52.19 ns at every corner | met |
+| low-gain state held after entry | at least 100 ns | 147.81 ns | 147.81 ns at every corner | met |
+| largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.32 V | 1.32 V at ff_cold, ss_cold_high and ff_wcs | met |
+| largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | 0.063 to 0.070 V | met |
+| model against transistors, high-gain gain | within 1 dB | 0.05 dB (ss_hot) | 0.02 to 0.05 dB | met |
+| least high-gain gain over 5.15 to 5.85 GHz, model (own row) | at least 14 dB | 16.08 dB (ss_hot, 5.32 GHz) | 16.08 to 18.91 dB | met |
+| controller bench against its reference model | 0 failures | 0 | 26,532 cycles compared (at least 1000) | met |
+| controller outputs unknown after reset | 0 | 0 | | met |
+| controller routed violations | 0 | 0 | | met |
+| controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | setup 2.71 ns (slow), hold 0.099 ns (fast) | | met |
+| two-tone IIP3, low gain (stretch) | at least 0 dBm | -2.42 dBm (tt) | | missed (stretch) |
+| dynamic range in 20 MHz, model (stretch) | at least 70 dB | 75.18 dB (ss_hot) | 75.18 to 78.60 dB | met (stretch) |
 
-| row | limit | worst (corner) | range over corners | status | run |
-|---|---|---|---|---|---|
-| conversion gain, high gain, tt | at least 14 dB | 18.32 dB (tt) | | met | B |
-| conversion gain, high gain | at least 14 dB | 16.69 dB (ss_hot) | 16.69 to 19.29 dB | met | B |
-| gain step | 8 to 12 dB | 10.37 dB (ss_cold) | 10.22 to 10.37 dB | met | B |
-| conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 16.38 dB (ss_hot, 5.85 GHz) | 16.38 to 19.15 dB | met | B |
-| gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.42 dB (ss_cold, 5.85 GHz) | 10.19 to 10.42 dB | met | B |
-| supply power, high gain, tt | at most 18 mW | 16.32 mW (tt) | | met | B |
-| LNA noise figure, 5.5 GHz | at most 5 dB | 4.02 dB (ss_hot) | 2.31 to 4.02 dB | met | B |
-| S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -12.00 dB (ff_cold) | -21.35 to -12.00 dB | met | B |
-| LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0552 (ss_cold) | 1.0552 to 1.0575 | met | B |
-| input P1dB, high gain | at least -24 dBm | -22.84 dBm (ff_cold) | -22.84 to -21.49 dBm | met | B |
-| input P1dB, low gain | at least -14 dBm | -12.52 dBm (ff_cold) | -12.52 to -11.21 dBm | met | B |
-| detector attack, on a rising ramp | -34 to -27 dBm | -28.97 dBm (ss_hot) | -30.09 to -28.97 dBm | met | B |
-| detector attack, mismatch at tt | -34 to -27 dBm | -29.02 dBm | -30.77 to -29.02 dBm over 30 samples | met | B |
-| release below attack, static thresholds | 3 to 6 dB | 4.39 dB (ss_cold) | 4.39 to 4.72 dB | met | B |
-| low-gain state entered after the step | at most 100 ns | 52.19 ns | 52.19 ns at every corner | met | B |
-| low-gain state held after entry | at least 100 ns | 147.81 ns | 147.81 ns at every corner | met | B |
-| largest oxide or drain-source voltage, -15 dBm in mode 01 (own row) | at most 1.32 V | 1.32 V | 1.32 V at ff_cold, ss_cold_high and ff_wcs | met | B |
-| largest forward junction bias (own row) | at most 0.3 V | 0.070 V (ff_cold) | 0.063 to 0.070 V | met | B |
-| two-tone IIP3, low gain (stretch) | at least 0 dBm | -2.42 dBm (tt) | | missed (stretch) | B |
-| model against transistors | within 1 dB | 0.05 dB (ss_hot) | 0.02 dB at tt, 0.05 dB at ss_hot | met at tt and ss_hot | M |
-| least high-gain gain over 5.15 to 5.85 GHz, model (own row) | at least 14 dB | 16.08 dB (ss_hot, 5.320 GHz) | 17.98 dB at tt (5.495 GHz) | met at tt and ss_hot | M |
-| dynamic range in 20 MHz, model (stretch) | at least 70 dB | 75.18 dB (ss_hot) | 77.18 dB at tt | met at tt and ss_hot | M |
-| controller bench, reset test, flow | | | | not built | |
-
-The model's least gain adds the mixer's gain, simulated at 5.54 GHz and
-held flat over the band because the LO follows the RF, to the LNA's gain at
-each frequency in 5 MHz steps, in the code that covers it. The model's noise
-figure is an estimate from `.noise` with the LO held static, and it reads high
-(`doc/model.rst`).
+Nothing stands in `signoff/pending`. The one missed row is the stretch
+IIP3, which gates nothing; the datasheet gives its cause. The model's least
+gain adds the mixer's gain, simulated at 5.54 GHz and held flat over the band
+because the LO follows the RF, to the LNA's gain at each frequency in 5 MHz
+steps, in the code that covers it. The model's noise figure is an estimate
+from `.noise` with the LO held static, and it reads high (`doc/model.rst`).
 
 The held time is the rest of the 250 ns run after entry, and no toggle was
 seen in it. The largest stress figure, exactly 1.32 V, is the gate-to-bulk
@@ -87,48 +90,47 @@ largest drain-source voltage is 1.3034 V (a tank cascode at ss_cold_high),
 1.2631 V at ff_wcs and 1.2730 V at ff_cold. The stress rows run in their own
 configuration, `signoff/dubalmix_stress.toml`, at those three corners. The
 least mu lies at the 100 GHz end of the sweep at every corner. The detector
-attack row reads the attack on a rising ramp, which in run B lies 0.59 to
-0.97 dB above the static attack of the hysteresis bench, toward -27 dBm. The
+attack row reads the attack on a rising ramp, which lies 0.59 to 0.97 dB
+above the static attack of the hysteresis bench, toward -27 dBm. The
 hysteresis row averages a rising and a falling crossing of each threshold,
 so it is static. The two-tone window one IF period earlier reads -2.46 dBm.
 Each drawn cell passes its own sign-off (`signoff/lna_core.toml`,
-`signoff/mixer_quad.toml`) in run B, with zero DRC errors, an LVS match and
+`signoff/mixer_quad.toml`) in run C, with zero DRC errors, an LVS match and
 its row met at the four corners. The detector's reading is one comparator
 decision, so it moves in steps of 0.35 dB of ramp.
 
 The records that CI leaves out (the Records page) were run on the same
 circuits. The gain at both edges of every band code, at the four corners and
-the ss_bcs crossing, is at least 15.65 dB (ss_bcs, 5.495 GHz in code 2). The
-LO 3 dB under or over moves the gain by at most 0.88 dB. The hysteresis over
-30 mismatch samples is on that page, with how many samples were run.
+the ss_bcs crossing, is at least 15.65 dB (ss_bcs, 5.495 GHz in code 2), and
+at each corner the model's least gain over the band lies at one of those
+edges, within 0.21 dB of the transistors. The LO 3 dB under or over moves
+the gain by at most 0.88 dB. Over 30 mismatch samples at tt the static
+hysteresis lies between 3.50 and 5.85 dB.
 
 ### CPU time
 
 CI's CPU time is held in seconds: at most 14,400 s of user and system time
 for one `.ci/run` in a clean clone on an 8-core machine with nothing else
-running, which is the 30 minutes that the specification aims at. That budget
-must also hold the model bench and the controller's flow, which is not built
-yet. Run B printed
-"CI CPU time: 11562.543 s user, 96.604 s system, 1735.171 s wall", that is
-11,659 s of CPU, and CI took 1739 s in all. This leaves about 2,700 s for the
-model bench and the flow. Two clean-clone runs of the circuits before the
-benches' change of integration took 14,229 and 15,633 s, so the same work
-moves by about 10% from run to run; a run of 11,659 s may come to about
-12,800 s. On a 2-core machine, CI's CPU time of run B would take about
-97 minutes of CI's two hours.
-
-The model bench took 187 s of CPU at tt and 156 s at ss_hot (run M, beside
-other work, not alone). CI runs it at four corners and four more times for
-its planted fault, so it adds about 1,500 s to run B's figure, or about
-2,500 s if its alone time is 65% higher, as it was for other benches here.
-That is within the 2,700 s left, with little room for the flow.
+running, which is the 30 minutes that the specification aims at. Run C
+printed "CI CPU time: 12210.745 s user, 109.336 s system, 1897.552 s wall",
+that is 12,320 s of CPU, and CI took 1902 s in all. The earlier run of the
+same circuits without the model bench and the flow took 11,659 s, and two
+clean-clone runs of one commit have differed by about 10%, so a run may come
+to about 13,500 s. One gain run at tt alone took 146 s of CPU on the same
+machine after run C (223 s in the earlier alone runs below), so CI costs
+about 85 gain runs of that machine, more than the 50 that a count in gain
+runs would allow. The budget is held in seconds because that unit moves
+with the machine: the same gain run has read 146, 223, 277 and 535 s. On a
+2-core machine, run C's CPU time would take about 103 minutes of CI's two
+hours.
 
 ## Use
 
 The project needs the kit and tools of this machine: ngspice 45 with the
 IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog, KLayout with IHP's PCells,
-Magic and netgen (which `signoff` runs for DRC, LVS and extraction), Python 3
-with numpy and pytest, and `signoff`, the sign-off command installed on the
+Magic and netgen (which `signoff` runs for DRC, LVS and extraction), Yosys,
+OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` for the controller's flow,
+Python 3 with numpy, pytest and matplotlib (for `make plots`), and `signoff`, the sign-off command installed on the
 machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -151,6 +153,7 @@ about how long it takes before it starts.
 | `make devices` | device figures at the four corners |
 | `make sweeps` | the transistor two-tone and the model bench at tt, then the model's records in `build/sweeps/`: output against input power in both states with the 1 dB points, IM3 against input power, and the noise floor in 20 MHz |
 | `make model` | the model bench at the four corners, then a table of the model's gain, noise, compression and intercept in each state beside `cg_error_db` |
+| `make plots` | the s11, p1db, adapt and model benches at tt, then the datasheet's plots in `doc/` from their output (`measure/plots.py`) |
 | `make flow` | takes the controller through the stock OpenROAD flow on ihp-sg13g2 into `build/flow/` and prints its route violations, worst setup and hold slack over the slow and fast corners, and power |
 
 ## Pins
@@ -169,13 +172,13 @@ about how long it takes before it starts.
 
 | band code | covers (GHz) | tank centre (GHz) |
 |---|---|---|
-| 3 | 5.150 to 5.325 | 5.195 |
-| 2 | 5.325 to 5.500 | 5.34 |
-| 1 | 5.500 to 5.675 | 5.525 |
-| 0 | 5.675 to 5.850 | 5.705 |
+| 3 | 5.150 to 5.325 | 5.185 |
+| 2 | 5.325 to 5.500 | 5.33 |
+| 1 | 5.500 to 5.675 | 5.515 |
+| 0 | 5.675 to 5.850 | 5.69 |
 
 A boundary frequency belongs to the higher band. The tank centres, from the s11
-bench at tt in high gain, sit about 1% under the middle of each code, because
+bench at tt in high gain in run C (extracted core), sit about 1% under the middle of each code, because
 the slow-device, fast-passive crossing moves the tank up and has the least
 gain. The s11 bench still prints each centre's error against the middle of
 its code. The largest input for
@@ -183,21 +186,12 @@ mode 01 (forced high gain) is -15 dBm. At that input the stress bench finds
 exactly 1.32 V from gate to bulk where a gate is driven straight from a pin,
 and at most 1.3034 V from drain to source (a tank cascode at slow devices,
 1.32 V and -40 C), within the 1.32 V limit at ff_cold, ss_cold_high and
-ff_wcs (run B).
+ff_wcs (run C).
 
 ## Changes from the published receiver
 
-| published (0.13 um, 1.5 V) | here (SG13G2, 1.2 V) | reason |
-|---|---|---|
-| supply-dropping transistor over the LNA | removed, tank to vdd | 1.2 V leaves no room for it, and AC coupling removes the need |
-| plain common-gate pair | common-gate pair with a cascode | input match no longer depends on the tank, and the cascode takes the tank swing |
-| LNA DC-coupled to the mixer | cap_cmim coupling, mixer gates biased from the bias block | separate bias points for the tank and the mixer gates |
-| NMOS varactor band tuning | two-bit switched cap_cmim bank, bits on band0 and band1 | the kit's varactor is a thick-oxide device, and the SoC drives a digital code |
-| PMOS mixer loads with current boosting | 770 ohm rppd loads, and an rppd bleed from vdd to each quad source that takes about half the Gm current | no flicker noise in the loads, and a quad on less current switches in a narrower LO window, so the gain moves less with the LO level |
-| PGA gain switching after the mixer | 10 dB gain step in the LNA by current steering: the CG pair is split 20:44 and the 44 um half is sent to vdd | every later stage gains linearity from the step, and a ratio of widths holds the step over the band and the corners |
-| on-chip coils and transformer | lumped coils, Q of 10 at 5.5 GHz, a 5 nH tank coil damped by a 5.9 kohm rppd and by 780 ohm in series with 13 fF | the kit has no inductor model; a loaded Q near 4 and less MIM in the tank keep the gain at the far edge of each band code over the corners |
-| NMOS source-follower buffer | PMOS followers, each n-well on its source | no body effect, so about 1.5 dB more gain for the same compression |
-| two-stage detector preamp | three stages with switched degeneration | the gain needed at the release level in low gain |
+The datasheet lists each change from the published 0.13 um receiver and its
+reason.
 
 ## Benches
 
@@ -247,7 +241,9 @@ runs of each bench in CI.
 | adapt | 250 ns step, trapezoidal at 4 ps | 414 s | 4 |
 | two_tone (`make sweeps`) | 320 ns on the analog channel, two tones, trapezoidal at 8 ps | 312 s | 1 |
 | stress | 30 ns at -15 dBm, gear at 4 ps | 113 s (ff_cold) | 3 (`dubalmix_stress.toml`) |
-| model | block decks, then 100 ns of the top channel, trapezoidal at 8 ps, relative tolerance 1e-3 | 187 s at tt beside other work (run M), not measured alone | 8 (4 corners, 4 for the planted fault) |
+| model | block decks, then 100 ns of the top channel, trapezoidal at 8 ps, relative tolerance 1e-3 | 153 s (commit 319b2fc, after run C, where the gain deck took 146 s) | 8 (4 corners, 4 for the planted fault) |
+| ctrl_bench, ctrl_reset | Icarus: 26,532 compared cycles, and the reset test | 2.7 and 1.6 s (beside other work) | 1 each, and 1 for the planted logic fault |
+| ctrl_flow | the stock ORFS flow on 2 cores, then OpenSTA at both corners | 54 s of CPU for the flow in run C | 1 |
 
 The same gain deck took 135 s of CPU beside seven other runs, the adapt deck
 about 285 s and the hysteresis deck 614 s. On this machine a bench's CPU time
@@ -273,7 +269,7 @@ the two pictures below from the GDS files.
 | `mixer_quad` | 449.2 um2 | 76.6 fF | `doc/mixer_quad.png` |
 
 Both figures come from `signoff run` on each cell's own configuration in the
-CI run of c954bf0, and run B, with the same drawings, printed the same areas. The
+CI run of c954bf0, and run C, with the same drawings, printed the same areas. The
 coils and the rest of the channel stay schematic. The planted layout fault
 (`tests/faults/mixer_quad_gates_crossed.patch`) crosses two quad gates in the
 drawing script, and LVS catches it. The planted circuit faults sit in blocks
@@ -292,9 +288,9 @@ least-gain row.
 | `flow/` | the controller's ORFS configuration, SDC, track and routing set-up, the slack script and `run_flow.sh`, which the ctrl_flow bench runs |
 | `layout/` | the drawing scripts of `lna_core` and `mixer_quad`, and `render.py`, which writes `doc/lna_core.png` and `doc/mixer_quad.png` |
 | `benches/` | the benches, and in `records/` the decks that only `make corners` runs |
-| `measure/` | measurement code run after each bench |
+| `measure/` | measurement code run after each bench, and `plots.py`, which writes the datasheet's plots |
 | `model/` | the cascade model (`cascade.py`, `channel.py`), its bench (`bench.py`, decks in `benches/model/`), the table of `make model` and the records of `make sweeps` |
 | `signoff/` | the configurations (`dubalmix.toml`, `dubalmix_stress.toml` for the stress rows at their three corners, and each drawn cell's), the shared cells and benches in `common/`, the locked limits and the open items |
 | `records/` | the configurations of the records and the crossings that CI leaves out |
-| `doc/` | design notes, the design review, the model, and the records of `make corners` |
+| `doc/` | the datasheet with its plots, the design notes, the design review, the model, and the records of `make corners` and `make sweeps` |
 | `tests/` | unit tests, test inputs in `cases/`, planted faults in `faults/` |
