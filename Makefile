@@ -32,7 +32,7 @@ devices: build gds
 
 # whole channel at typical: -50 dBm at 5.54 GHz against a 5.50 GHz LO
 typical: build gds
-	@echo "make typical: the gain bench at tt with the extracted core, about 4 minutes"
+	@echo "make typical: the gain bench at tt with the extracted core, about 3 to 4 minutes"
 	$(SIGNOFF) sim $(CONFIG) gain --corner tt --at edge=0 --samples 0 --out build/typical | tee build/typical.log
 	@$(PYTHON) -m measure.summary build/typical.log cg_hg_db if_freq_mhz
 
