@@ -211,6 +211,12 @@ mixer and buffer alone at the tank nodes, and its last deck is the high-gain
 half of the gain bench on the top `dubalmix`. `doc/model.rst` describes the
 model, its decks and its noise estimate.
 
+The controller's three benches are commands with no corner. `tests/run_icarus.py`
+compiles and runs the self-checking testbench (`tests/ctrl_bench_tb.sv`) and
+the reset test (`tests/ctrl_reset_tb.sv`) with Icarus, and `flow/run_flow.sh`
+takes `rtl/agc_ctrl.sv` through the stock OpenROAD flow and reads the routed
+violations and each corner's slack. The datasheet describes their cases.
+
 The transient benches but the stress bench use trapezoidal integration,
 since gear damps the 5.5 GHz signal: it moved the attack with the time step
 and read the gain 0.07 dB low. The gain, p1db, two-tone and detector benches
