@@ -512,7 +512,9 @@ in a clean clone on an 8-core machine with nothing else running, the
 30 minutes that the specification aims at. Run C printed "CI CPU time:
 12210.745 s user, 109.336 s system, 1897.552 s wall", 12,320 s of CPU in
 31.6 minutes. On a 2-core machine that CPU time would take about 103
-minutes of CI's two hours. The README gives each bench's CPU time alone.
+minutes of CI's two hours. A second clean-clone run of the same work (run D, commit
+232bc60) gave every figure of run C unchanged in 13,209 s of CPU and
+34.1 minutes, so the time moves by about 7% from run to run. The README gives each bench's CPU time alone.
 The model bench runs at the four corners and four more times for its planted
 fault, and took 153 s of CPU at tt alone after run C, where one gain run took
 146 s, so CI costs about 85 gain runs of that machine. The flow took 54 s of

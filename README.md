@@ -124,6 +124,12 @@ with the machine: the same gain run has read 146, 223, 277 and 535 s. On a
 2-core machine, run C's CPU time would take about 103 minutes of CI's two
 hours.
 
+Run D, the same clean-clone CI on commit 232bc60 (the docs of run C and the
+README's own text since), printed every figure of run C unchanged and ended
+SIGNOFF PASS on every configuration. It printed "CI CPU time:
+13094.467 s user, 114.540 s system, 2044.085 s wall", 13,209 s of CPU,
+7% above run C on the same work, and CI took 2048 s.
+
 ## Use
 
 The project needs the kit and tools of this machine: ngspice 45 with the
