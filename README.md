@@ -126,9 +126,9 @@ hours.
 
 Run D, the same clean-clone CI on commit 232bc60 (the docs of run C and the
 README's own text since), printed every figure of run C unchanged and ended
-SIGNOFF PASS on every configuration. It printed "CI CPU time:
-13094.467 s user, 114.540 s system, 2044.085 s wall", 13,209 s of CPU,
-7% above run C on the same work, and CI took 2048 s.
+SIGNOFF PASS on every configuration. It printed
+"CI CPU time: 13094.467 s user, 114.540 s system, 2044.085 s wall",
+13,209 s of CPU, 7% above run C on the same work, and CI took 2048 s.
 
 ## Use
 
