@@ -2,10 +2,8 @@
 import os
 import sys
 
-kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
-import pya
-import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
+sys.path.insert(0, "layout")
+from drawing import RING_GAP, RING_WIDTH, new_layout, pya  # noqa: E402
 
 # sizes, as in spice/lna_core.spice (um)
 LENGTH = 0.13
@@ -28,13 +26,8 @@ OUTPUT = "build/layout/lna_core.gds"
 DEVICE_GAP = 0.6
 CENTRE_GAP = 1.2
 ROW_GAP = 2.0
-RING_WIDTH = 0.78
-RING_GAP = 1.0
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("lna_core")
+layout, top = new_layout("lna_core")
 
 LAYERS = {name: layout.layer(*number) for name, number in {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),

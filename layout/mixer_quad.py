@@ -2,10 +2,8 @@
 import os
 import sys
 
-kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
-import pya
-import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
+sys.path.insert(0, "layout")
+from drawing import RING_GAP, RING_WIDTH, new_layout, pya  # noqa: E402
 
 # switch size, as in spice/mixer_quad.spice
 WIDTH = 64.0
@@ -26,13 +24,8 @@ SWITCHES = {
 ROW = ["dummy", "a", "b", "c", "d", "d", "c", "b", "a", "dummy"]
 
 ACTIVE_SPACE = 0.21
-RING_WIDTH = 0.78
-RING_GAP = 1.0
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("mixer_quad")
+layout, top = new_layout("mixer_quad")
 
 ACTIV = layout.layer(1, 0)
 POLY = layout.layer(5, 0)

@@ -122,36 +122,36 @@ def test_route_count_missing_or_garbled(run_folder, key):
         post_ctrl_flow.route_violations(path)
 
 
-@pytest.mark.parametrize("line, replacement", [
-    ("fast hold -0.0993", "fast hold nan"),
-    ("fast hold -0.0993", "fast hold"),
-    ("fast hold -0.0993", "typ hold -0.0993"),
-    ("slow setup 2.7117", "slow hold 2.7117"),
-])
-def test_slack_missing_or_garbled(run_folder, line, replacement):
-    edit(run_folder / "slack.txt", line, replacement)
+def slack_file(folder):
+    return folder / "slack.txt"
+
+
+# file, reader, figures that must then be missing, and the edit that garbles the file
+GARBLED = [
+    (slack_file, post_ctrl_flow.worst_slacks, ("setup_slack_ns", "hold_slack_ns"), old, new)
+    for old, new in (("fast hold -0.0993", "fast hold nan"), ("fast hold -0.0993", "fast hold"),
+                     ("fast hold -0.0993", "typ hold -0.0993"), ("slow setup 2.7117", "slow hold 2.7117"))
+] + [
+    (finish_report, post_ctrl_flow.corner_power, ("power_uw",), old, new)
+    for old, new in (("Corner: slow\n", ""),
+                     ("Total                  1.73e-04   4.07e-05   5.53e-08   2.14e-04 100.0%",
+                      "Total   1.73e-04   4.07e-05"),
+                     ("2.14e-04 100.0%", "-nan 100.0%"), ("finish report_power\n", "finish report_energy\n"))
+]
+
+
+@pytest.mark.parametrize("locate, reader, missing, old, new", GARBLED)
+def test_slack_or_power_garbled(run_folder, locate, reader, missing, old, new):
+    edit(locate(run_folder), old, new)
     with pytest.raises(DataError):
-        post_ctrl_flow.worst_slacks(run_folder / "slack.txt")
-    assert_failed(*run_post("ctrl_flow", run_folder), "setup_slack_ns", "hold_slack_ns")
+        reader(locate(run_folder))
+    assert_failed(*run_post("ctrl_flow", run_folder), *missing)
 
 
 def test_empty_slack_file_fails(run_folder):
     (run_folder / "slack.txt").write_text("")
     with pytest.raises(DataError):
         post_ctrl_flow.worst_slacks(run_folder / "slack.txt")
-
-
-@pytest.mark.parametrize("old, new", [
-    ("Corner: slow\n", ""),
-    ("Total                  1.73e-04   4.07e-05   5.53e-08   2.14e-04 100.0%", "Total   1.73e-04   4.07e-05"),
-    ("2.14e-04 100.0%", "-nan 100.0%"),
-    ("finish report_power\n", "finish report_energy\n"),
-])
-def test_power_missing_or_garbled(run_folder, old, new):
-    edit(finish_report(run_folder), old, new)
-    with pytest.raises(DataError):
-        post_ctrl_flow.corner_power(finish_report(run_folder))
-    assert_failed(*run_post("ctrl_flow", run_folder), "power_uw")
 
 
 def test_power_ignores_corners_of_timing_paths(run_folder):

@@ -1,5 +1,6 @@
 """Known-answer tests of the stress post command and its netlist flattening."""
 
+import json
 import shutil
 import sys
 from pathlib import Path
@@ -175,21 +176,11 @@ def test_post_stress_missing_file(tmp_path, name):
     assert name in stderr
 
 
-@pytest.mark.parametrize("name, old, new, message", [
-    ("stress.dat", "\n  1.00000000e-08 ", "\n  1.00000000e-08x ", "non-number"),
-    ("stress.dat", "\n  1.00000000e-08 ", "\n  1.00000000e-08 1.2 ", "line 1002"),
-    ("stress.txt", "t_start = ", "t_start ", "not a name"),
-    ("cells.spice", "xn y a vss vss sg13_lv_nmos", "xn y a vss sg13_lv_nmos", "3 nodes"),
-    ("cells.spice", "X0 x1_n a vdd w_n120_340# sg13_lv_pmos", "X0 x1_n a vdd sg13_lv_pmos", "3 nodes"),
-    ("cells.spice", "xbuf y z vdd vss buffer", "xbuf y z vdd buffer", "3 nodes where buffer has 4"),
-    ("cells.spice", "xbuf y z vdd vss buffer", "xbuf y z vdd vss bufer", "bufer, which is neither"),
-    ("run.sp", "xflat in out vdd vss flat", "xflat in out vdd vss flat_cell", "flat_cell, which is neither"),
-    ("cells.spice", ".ends buffer", "", "no .ends"),
-    ("cells.spice", "* inverter", ".ends", "no .subckt open"),
-    ("cells.spice", "* The cells of bench stress", "+ l=1u", "continuation"),
-    ("run.sp", ".endc", "", "no .endc"),
-    ("run.sp", "\nxdut ", "\n* xdut ", "no sg13_lv_nmos"),
-])
+# file, text, its garbled form, and a word of the error that must follow
+GARBLED = [json.loads(line) for line in (CASE / "garbled.jsonl").read_text().splitlines()]
+
+
+@pytest.mark.parametrize("name, old, new, message", GARBLED)
 def test_post_stress_garbled(tmp_path, name, old, new, message):
     make_stress(tmp_path, -0.15)
     path = tmp_path / name

@@ -55,6 +55,23 @@ module ctrl_modes_tb;
                  kind, from_mode, to_mode, first_bit, level, start, gain_state, changes, first_change);
     endtask
 
+    // Pins set to first_code before one edge and to second_code after it, then the state watched
+    task automatic across_edge(input string kind, input logic [1:0] from_mode, input logic [1:0] to_mode,
+                               input int first_bit, input logic level,
+                               input logic [1:0] first_code, input int first_delay,
+                               input logic [1:0] second_code, input int second_delay);
+        logic start;
+        int   changes, first_change;
+        settle(from_mode, level);
+        start = gain_state;
+        @(posedge clk);
+        #(first_delay) mode = first_code;
+        @(posedge clk);
+        #(second_delay) mode = second_code;
+        watch(start, changes, first_change);
+        report(kind, from_mode, to_mode, first_bit, level, start, changes, first_change);
+    endtask
+
     logic start;
     int   changes, first_change;
 
@@ -64,33 +81,20 @@ module ctrl_modes_tb;
             for (int from_mode = 0; from_mode < 4; from_mode++)
                 for (int to_mode = 0; to_mode < 4; to_mode++)
                     for (int first_bit = 0; first_bit < 2; first_bit++) begin
+                        logic [1:0] halfway;
                         if (to_mode == from_mode)
                             continue;
-                        settle(from_mode, level);
-                        start = gain_state;
-                        @(posedge clk);
-                        #9 mode[first_bit] = to_mode[first_bit];
-                        @(posedge clk);
-                        #1 mode[1 - first_bit] = to_mode[1 - first_bit];
-                        watch(start, changes, first_change);
-                        report("change", from_mode, to_mode, first_bit, level, start, changes, first_change);
+                        halfway            = from_mode;
+                        halfway[first_bit] = to_mode[first_bit];
+                        across_edge("change", from_mode, to_mode, first_bit, level, halfway, 9, to_mode, 1);
                     end
 
         // a code held across one edge only
         for (int level = 0; level < 2; level++)
             for (int from_mode = 0; from_mode < 4; from_mode++)
-                for (int glitch = 0; glitch < 4; glitch++) begin
-                    if (glitch == from_mode)
-                        continue;
-                    settle(from_mode, level);
-                    start = gain_state;
-                    @(posedge clk);
-                    #7 mode = glitch;
-                    @(posedge clk);
-                    #3 mode = from_mode;
-                    watch(start, changes, first_change);
-                    report("glitch", from_mode, glitch, 0, level, start, changes, first_change);
-                end
+                for (int glitch = 0; glitch < 4; glitch++)
+                    if (glitch != from_mode)
+                        across_edge("glitch", from_mode, glitch, 0, level, glitch, 7, from_mode, 3);
 
         // reset with the pins already set
         for (int level = 0; level < 2; level++)

@@ -298,7 +298,7 @@ least-gain row.
 | `spice/` | one leaf block a file, the parents (`lna`, `mixer`, `channel`, `dubalmix`), the coil model and the controller wrapper |
 | `rtl/` | the controller |
 | `flow/` | the controller's ORFS configuration, SDC, track and routing set-up, the slack script and `run_flow.sh`, which the ctrl_flow bench runs |
-| `layout/` | the drawing scripts of `lna_core` and `mixer_quad`, and `render.py`, which writes `doc/lna_core.png` and `doc/mixer_quad.png` |
+| `layout/` | the drawing scripts of `lna_core` and `mixer_quad`, their shared kit set-up `drawing.py`, and `render.py`, which writes `doc/lna_core.png` and `doc/mixer_quad.png` |
 | `benches/` | the benches, and in `records/` the decks that only `make corners` runs |
 | `measure/` | measurement code run after each bench, and `plots.py`, which writes the datasheet's plots |
 | `model/` | the cascade model (`cascade.py`, `channel.py`), its bench (`bench.py`, decks in `benches/model/`), the table of `make model` and the records of `make sweeps` |
