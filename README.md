@@ -130,6 +130,15 @@ SIGNOFF PASS on every configuration. It printed
 "CI CPU time: 13094.467 s user, 114.540 s system, 2044.085 s wall",
 13,209 s of CPU, 7% above run C on the same work, and CI took 2048 s.
 
+Run E, `.ci/run` with an empty HOME in a clone at /tmp/clean of commit
+c4819ca (test cases moved into data files, one shared set-up of the drawing
+scripts, whose GDS is identical to before), printed every figure of run D
+unchanged and ended SIGNOFF PASS on every configuration. With no shared
+folder beside that clone, signoff's lock check printed N/A there; runs C and
+D, beside the shared folder, passed it. It printed
+"CI CPU time: 11543.822 s user, 105.864 s system, 1822.706 s wall",
+11,650 s of CPU, and CI took 1826 s.
+
 ## Use
 
 The project needs the kit and tools of this machine: ngspice 45 with the
