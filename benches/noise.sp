@@ -10,10 +10,12 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
 iiref vdd iref 50u
 
-* 100 ohm differential source at 290 K, pad estimate 80 fF a side
+* 100 ohm differential source, pad estimate 80 fF a side. The source resistors are
+* noiseless and their 4kTR at 290 K is added to the figure below: ngspice noises a
+* resistor with an instance temp=16.85 at 317 K, whatever the circuit temperature.
 vsource src_p src_n dc 0 ac 1
-rsource_p src_p rf_p 50 temp=16.85
-rsource_n src_n rf_n 50 temp=16.85
+rsource_p src_p rf_p 50 noisy=0
+rsource_n src_n rf_n 50 noisy=0
 cpad_p rf_p 0 80f
 cpad_n rf_n 0 80f
 
@@ -46,9 +48,9 @@ echo tank_current_ma = $&tank_ma
 
 noise v(tank_p, tank_n) vsource lin 3 5.45e9 5.55e9
 setplot noise1
-* input-referred noise against the 100 ohm source's own 4kTR at 290 K
+* F = 1 + (input-referred noise of the channel) / (4kTR of the 100 ohm source at 290 K)
 let source_density = 4 * 1.380649e-23 * 290 * 100
-let factor = inoise_spectrum[1]^2 / source_density
+let factor = 1 + inoise_spectrum[1]^2 / source_density
 let nf = 10 * log10(factor)
 echo nf_db = $&nf
 .endc

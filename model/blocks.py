@@ -47,10 +47,10 @@ def lna_ac(folder):
 # Noise
 
 def lna_noise_factor(folder):
-    """Noise factor at 5.5 GHz from the input-referred density against the 100 ohm source at 290 K."""
+    """Noise factor at 5.5 GHz: 1 + the input-referred density, the source noiseless, over the 100 ohm source's at 290 K."""
     run = datafile.read_wrdata(folder / "lna_noise.dat", ("density",))
     density = run["density"].real[grid_index(run.scale.real, F_NOISE_HZ)]
-    return cascade.positive(density, "LNA input noise density") / cascade.source_noise_density()
+    return 1.0 + cascade.positive(density, "LNA input noise density") / cascade.source_noise_density()
 
 
 def mixer_output_noise(folder, f_if_hz=40e6):

@@ -278,7 +278,7 @@ def test_channel_gain_needs_the_high_gain_state(tmp_path):
 def test_lna_noise_factor(tmp_path):
     source = cascade.source_noise_density()
     write_wrdata(tmp_path / "lna_noise.dat", {"frequency": [5.45e9, 5.5e9, 5.55e9], "density": [1.0, 2.0 * source, 1.0]})
-    assert blocks.lna_noise_factor(tmp_path) == pytest.approx(2.0)
+    assert blocks.lna_noise_factor(tmp_path) == pytest.approx(3.0)
     write_wrdata(tmp_path / "lna_noise.dat", {"frequency": [5.45e9, 5.55e9], "density": [1.0, 1.0]})
     with pytest.raises(datafile.DataError):
         blocks.lna_noise_factor(tmp_path)

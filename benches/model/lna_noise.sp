@@ -12,10 +12,12 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
 iiref vdd iref 50u
 
-* 100 ohm differential source at 290 K, pad estimate 80 fF a side
+* 100 ohm differential source, pad estimate 80 fF a side. The source resistors are
+* noiseless and the model adds their 4kTR at 290 K (lna_noise_factor): ngspice noises a
+* resistor with an instance temp=16.85 at 317 K, whatever the circuit temperature.
 vsource src_p src_n dc 0 ac 1
-rsource_p src_p rf_p 50 temp=16.85
-rsource_n src_n rf_n 50 temp=16.85
+rsource_p src_p rf_p 50 noisy=0
+rsource_n src_n rf_n 50 noisy=0
 cpad_p rf_p 0 80f
 cpad_n rf_n 0 80f
 
@@ -40,6 +42,7 @@ set wr_singlescale
 set wr_vecnames
 noise v(tank_p, tank_n) vsource lin 3 5.45e9 5.55e9
 setplot noise1
+* the channel's own input-referred density, without the source's
 let density = inoise_spectrum^2
 wrdata lna_noise.dat density
 .endc
