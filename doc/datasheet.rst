@@ -147,7 +147,9 @@ Results
 Every figure in this section comes from run C, the CI run of commit 319b2fc
 in a clean clone with an empty HOME on the 8-core machine (``.ci/run``,
 which ran ``signoff run`` on every configuration and ended SIGNOFF PASS on
-each). The whole channel is simulated with ``lna_core`` and ``mixer_quad``
+each), but the LNA noise figure, from run F of the README (the noise bench
+at the four corners on commit 9bddb2a, the source's noise at 290 K). The
+whole channel is simulated with ``lna_core`` and ``mixer_quad``
 from their extracted layouts and every other block from its schematic, the
 controller in the loop in the transient benches. The corners are tt (1.2 V,
 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
@@ -202,10 +204,10 @@ amplitude that the available power gives across 100 ohm, for -50 dBm at
      - 20.05
    * - LNA noise figure at 5.5 GHz (dB)
      - at most 5
-     - 3.07
-     - 4.02
-     - 2.81
-     - 2.31
+     - 2.86
+     - 3.86
+     - 2.59
+     - 2.06
    * - worst S11, 5.15 to 5.85 GHz, both states (dB)
      - at most -8
      - -14.95
@@ -339,7 +341,11 @@ Controller
 ``rtl/agc_ctrl.sv`` is synthesisable SystemVerilog, and every transient
 bench of the whole channel runs it through ngspice's d_cosim with Icarus,
 its outputs driving the channel through 1 kohm. Its reset is asynchronous,
-and every output is low after reset (high gain, automatic mode).
+and every output is low after reset (high gain, automatic mode). In
+co-simulation (``agc_ctrl_cosim``), rst_n must fall after time 0 or stay low
+across a rising clk edge. A reset that is low from time 0 and released
+before the first clk edge leaves the simulated controller unknown, and
+automatic mode never acts.
 
 The self-checking testbench (``tests/ctrl_bench_tb.sv``) compares lna_low,
 ref_low and gain_state with a cycle-level reference model on every clock
@@ -448,16 +454,16 @@ mixer's gain as flat at its 5.54 GHz figure.
      - -12.10 / -1.88
      - -12.92 / -2.57
      - -13.15 / -2.71
-   * - noise figure, high gain, estimate (dB)
-     - 12.15
-     - 14.51
-     - 11.49
-     - 10.09
-   * - dynamic range in 20 MHz (dB, stretch, at least 70)
-     - 77.18
-     - 75.18
-     - 77.47
-     - 78.60
+   * - noise figure, high gain, estimate (dB, run F)
+     - 12.12
+     - 14.50
+     - 11.47
+     - 10.05
+   * - dynamic range in 20 MHz (dB, stretch, at least 70, run F)
+     - 77.20
+     - 75.20
+     - 77.50
+     - 78.64
 
 The dynamic range is the low-gain IP1dB less the high-gain noise floor in
 20 MHz (-174 dBm/Hz + 73 dB + NF), so it meets its stretch row even with the

@@ -573,3 +573,22 @@ extracted core, beside other simulations, unless they say otherwise.
        4 ps in run A. IIP3 at 8 ps: -2.42 dBm, against -2.47 dBm with gear at
        4 ps in run A. A trapezoidal p1db run at 4 ps did not finish within
        its time-out beside other work, so p1db has no half-step figure.
+
+Review of the documents after the model landing
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - D1
+     - LNA noise figures 0.16 to 0.25 dB high.
+     - low
+     - ngspice noised the temp=16.85 source at 317 K. Source now noiseless,
+       F = 1 + S_in / (4 k T0 R), T0 = 290 K.
+     - Run F of the README: 2.06 to 3.86 dB.

@@ -95,7 +95,7 @@ conversion gain. For white noise of the Gm side this gives the switching
 mixer's figure, but the gate bias resistors of the Gm pair (2.6 kohm) are read
 at 40 MHz, where the 125 fF coupling isolates the gates from the tank. At
 5.5 GHz the tank shunts them. A scratch run at tt with a noise summary gave
-those two resistors 69% of the mixer's output noise, so the model's NF (12.2
+those two resistors 69% of the mixer's output noise, so the model's NF (12.1
 dB at tt) is pessimistic, and so is the dynamic range. The LNA's own noise
 figure (``lna_nf_db``, the same deck as the noise bench) is not affected.
 
@@ -104,7 +104,9 @@ Results
 
 The model bench in the clean-clone CI run of commit 319b2fc (run C of the
 README) gave the figures below at tt and ss_hot, and the datasheet gives all
-four corners. Every figure but the transistor gain is the model's.
+four corners. Every figure but the transistor gain is the model's. The
+noise figures and the dynamic range come from run F of the README (``make
+model`` on commit 9bddb2a, the source's noise at 290 K).
 
 =========================================== ====== ======
 figure                                      tt     ss_hot
@@ -112,18 +114,18 @@ figure                                      tt     ss_hot
 LNA gain, high gain (dB)                    23.15  21.85
 LNA gain, low gain (dB)                     12.86  11.65
 mixer and buffer gain (dB)                  -4.81  -5.11
-LNA NF (dB)                                 3.07   4.02
+LNA NF (dB)                                 2.86   3.86
 mixer noise at the tank, estimate (nV/rtHz) 34.5   40.0
 CG, high gain (dB)                          18.34  16.74
 CG, low gain (dB)                           8.05   6.54
-NF, high gain, estimate (dB)                12.15  14.51
+NF, high gain, estimate (dB)                12.12  14.50
 IP1dB, high gain (dBm)                      -21.98 -21.51
 IP1dB, low gain (dBm)                       -11.66 -11.30
 IIP3, high gain (dBm)                       -12.53 -12.10
 IIP3, low gain (dBm)                        -2.12  -1.88
 least CG, high gain (dB)                    17.98  16.08
 frequency of the least CG (GHz)             5.495  5.320
-dynamic range in 20 MHz (dB)                77.18  75.18
+dynamic range in 20 MHz (dB)                77.20  75.20
 transistor CG, high gain (dB)               18.32  16.69
 cg_error_db                                 0.02   0.05
 =========================================== ====== ======

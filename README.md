@@ -45,7 +45,10 @@ HOME, nothing else running on the 8-core machine, a copy of the shared folder
 beside the clone). It ran `signoff run` on every configuration, and each
 ended SIGNOFF PASS: `dubalmix`, `dubalmix_stress`, `lna_core` and
 `mixer_quad`. Its planted faults were each caught. It printed "CI CPU time:
-12210.745 s user, 109.336 s system, 1897.552 s wall".
+12210.745 s user, 109.336 s system, 1897.552 s wall". The LNA noise figure
+and the model's dynamic range come from run F: the noise and model benches
+under `signoff sim` at the four corners in a clean clone of commit 9bddb2a,
+which counts the source's noise at 290 K.
 
 | row | limit | worst (corner) | range over corners | status |
 |---|---|---|---|---|
@@ -55,7 +58,7 @@ ended SIGNOFF PASS: `dubalmix`, `dubalmix_stress`, `lna_core` and
 | conversion gain at 5.15 and 5.85 GHz (own row) | at least 14 dB | 16.38 dB (ss_hot, 5.85 GHz) | 16.38 to 19.15 dB | met |
 | gain step at 5.15 and 5.85 GHz (own row) | 8 to 12 dB | 10.42 dB (ss_cold, 5.85 GHz) | 10.19 to 10.42 dB | met |
 | supply power, high gain, tt | at most 18 mW | 16.32 mW (tt) | | met |
-| LNA noise figure, 5.5 GHz | at most 5 dB | 4.02 dB (ss_hot) | 2.31 to 4.02 dB | met |
+| LNA noise figure, 5.5 GHz | at most 5 dB | 3.86 dB (ss_hot) | 2.06 to 3.86 dB | met |
 | S11, 5.15 to 5.85 GHz, both states | at most -8 dB | -12.00 dB (ff_cold) | -21.35 to -12.00 dB | met |
 | LNA stability, least mu, 0.1 to 100 GHz | at least 1 | 1.0552 (ss_cold) | 1.0552 to 1.0575 | met |
 | input P1dB, high gain | at least -24 dBm | -22.84 dBm (ff_cold) | -22.84 to -21.49 dBm | met |
@@ -74,7 +77,7 @@ ended SIGNOFF PASS: `dubalmix`, `dubalmix_stress`, `lna_core` and
 | controller routed violations | 0 | 0 | | met |
 | controller setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | setup 2.71 ns (slow), hold 0.099 ns (fast) | | met |
 | two-tone IIP3, low gain (stretch) | at least 0 dBm | -2.42 dBm (tt) | | missed (stretch) |
-| dynamic range in 20 MHz, model (stretch) | at least 70 dB | 75.18 dB (ss_hot) | 75.18 to 78.60 dB | met (stretch) |
+| dynamic range in 20 MHz, model (stretch) | at least 70 dB | 75.20 dB (ss_hot) | 75.20 to 78.64 dB | met (stretch) |
 
 Nothing stands in `signoff/pending`. The one missed row is the stretch
 IIP3, which gates nothing; the datasheet gives its cause. The model's least
