@@ -147,8 +147,9 @@ Results
 Every figure in this section comes from run C, the CI run of commit 319b2fc
 in a clean clone with an empty HOME on the 8-core machine (``.ci/run``,
 which ran ``signoff run`` on every configuration and ended SIGNOFF PASS on
-each), but the LNA noise figure, from run F of the README (the noise bench
-at the four corners on commit 9bddb2a, the source's noise at 290 K). The
+each), except the LNA noise figure, which comes from run F of the README
+(the noise bench at the four corners on commit 9bddb2a, the source's noise at
+290 K). The
 whole channel is simulated with ``lna_core`` and ``mixer_quad``
 from their extracted layouts and every other block from its schematic, the
 controller in the loop in the transient benches. The corners are tt (1.2 V,

@@ -133,7 +133,7 @@ SIGNOFF PASS on every configuration. It printed
 "CI CPU time: 13094.467 s user, 114.540 s system, 2044.085 s wall",
 13,209 s of CPU, 7% above run C on the same work, and CI took 2048 s.
 
-Run E, `.ci/run` with an empty HOME in a clone at /tmp/clean of commit
+Run E, `.ci/run` with an empty HOME in a fresh clone of commit
 c4819ca (test cases moved into data files, one shared set-up of the drawing
 scripts, whose GDS is identical to before), printed every figure of run D
 unchanged and ended SIGNOFF PASS on every configuration. With no shared
